@@ -1,0 +1,36 @@
+klomixcore input match, amplifier mode
+.include $ROOT/spice/klomixcore.spice
+
+vcc vcc 0 {vdd}
+ven en 0 1.2
+xdut vcc 0 en rfin lop lon ifp ifn klomixcore
+
+* quad held in one state
+vhold lop lon dc 0.4
+
+* rf port behind the measurement's bias tee
+vsrc src 0 dc 0 ac 1
+rsrc src drive 50
+cblock drive rfin 100p
+
+* if load
+rload ifp ifn 2k
+cload ifp ifn 2p
+
+.control
+set num_threads=1
+op
+let iz_ua = 1e6*(@q.xdut.xrf.xq1a.qnpn13g2[ic] + @q.xdut.xrf.xq1b.qnpn13g2[ic] + @q.xdut.xrf.xq1c.qnpn13g2[ic] + @q.xdut.xrf.xq1d.qnpn13g2[ic] + @q.xdut.xrf.xq1e.qnpn13g2[ic] + @q.xdut.xrf.xq1f.qnpn13g2[ic] + @q.xdut.xrf.xq1g.qnpn13g2[ic] + @q.xdut.xrf.xq1h.qnpn13g2[ic] + @q.xdut.xrf.xq1i.qnpn13g2[ic] + @q.xdut.xrf.xq1j.qnpn13g2[ic])
+let lob_hold_v = v(xdut.lobp) - v(xdut.lobn)
+echo "iz_ua = $&iz_ua"
+echo "lob_hold_v = $&lob_hold_v"
+
+ac lin 15 860meg 930meg
+let zin = v(rfin)/(-i(vsrc))
+let s11 = db((zin - 50)/(zin + 50))
+let s11_worst_db = vecmax(s11)
+let rin_900_ohm = real(zin[8])
+echo "s11_worst_db = $&s11_worst_db"
+echo "rin_900_ohm = $&rin_900_ohm"
+.endc
+.end

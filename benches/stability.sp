@@ -1,0 +1,34 @@
+klomixcore if follower stability, amplifier mode
+.include $ROOT/spice/klomixcore.spice
+
+vcc vcc 0 {vdd}
+ven en 0 1.2
+xdut vcc 0 en rfin lop lon ifp ifn klomixcore
+
+* quad held in one state
+vhold lop lon dc 0.4
+
+* rf port terminated
+rsrc rfin_src 0 50
+cblock rfin_src rfin 100p
+
+* if load, with a 1 A test current across it
+rload ifp ifn 2k
+cload ifp ifn 2p
+itest ifn ifp dc 0 ac 1
+
+.control
+set num_threads=1
+op
+let lob_hold_v = v(xdut.lobp) - v(xdut.lobn)
+echo "lob_hold_v = $&lob_hold_v"
+
+ac dec 40 100meg 20g
+let zout = mag(v(ifp) - v(ifn))
+let zmax = vecmax(zout)
+let peaking_db = db(zmax/zout[0])
+let zout_100mhz_ohm = zout[0]
+echo "zout_100mhz_ohm = $&zout_100mhz_ohm"
+echo "peaking_db = $&peaking_db"
+.endc
+.end

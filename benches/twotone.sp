@@ -1,0 +1,91 @@
+klomixcore two-tone intercept, gain and supply current
+.include $ROOT/spice/klomixcore.spice
+
+.param tone_dbm=-25
+.param tone_amplitude={sqrt(8*50*pow(10, (tone_dbm - 30)/10))}
+
+vcc vcc 0 {vdd}
+ven en 0 1.2
+xdut vcc 0 en rfin lop lon ifp ifn klomixcore
+
+* lo 800 MHz, 0.4 V peak-to-peak per pin from 50 ohm through 2 pF
+vlop lo_p 0 pulse(-0.2 0.2 0 60p 60p 565p 1.25n)
+vlon lo_n 0 pulse(0.2 -0.2 0 60p 60p 565p 1.25n)
+rlop lo_p lop_c 50
+rlon lo_n lon_c 50
+xclop lop_c lop cap_cmim w=36.5u l=36.5u
+xclon lon_c lon cap_cmim w=36.5u l=36.5u
+
+* two tones of -25 dBm available, 900 and 905 MHz, behind the measurement's bias tee
+vtone1 tone1 0 sin(0 {tone_amplitude} 900meg)
+vtone2 tone2 tone1 sin(0 {tone_amplitude} 905meg)
+rsrc tone2 drive 50
+cblock drive rfin 100p
+
+* if load
+rload ifp ifn 2k
+cload ifp ifn 2p
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(ifp) v(ifn) v(rfin) i(vcc) v(vcc)
++ v(xdut.iop) v(xdut.ion) v(xdut.cp) v(xdut.cn) v(xdut.ibrf)
++ v(xdut.xrf.n) v(xdut.xrf.e1a) v(xdut.xrf.e2a) v(xdut.xrf.c3) v(xdut.xrf.e3a) v(xdut.xrf.ez1) v(xdut.xrf.b) v(xdut.xrf.ez2)
++ @q.xdut.xif.xqfpa.qnpn13g2[ic] @q.xdut.xif.xqfpb.qnpn13g2[ic] @q.xdut.xif.xqfpc.qnpn13g2[ic] @q.xdut.xif.xqfpd.qnpn13g2[ic]
++ @q.xdut.xif.xqfna.qnpn13g2[ic] @q.xdut.xif.xqfnb.qnpn13g2[ic] @q.xdut.xif.xqfnc.qnpn13g2[ic] @q.xdut.xif.xqfnd.qnpn13g2[ic]
+
+* 30 ns to settle, then one 200 ns period and a little more
+tran 2p 231n 30n 5p
+
+let v_if = v(ifp) - v(ifn)
+let v_rf = v(rfin)
+let i_vcc = -i(vcc)
+wrdata twotone.dat v_if v_rf i_vcc
+
+* highest v_ce of one unit of each device group over the record
+let vce_rf = v(xdut.iop) - v(xdut.xrf.e1a)
+let other = v(xdut.xrf.n) - v(xdut.xrf.e2a)
+let vce_rf = (vce_rf + other + abs(vce_rf - other))/2
+let other = v(xdut.xrf.c3) - v(xdut.xrf.e3a)
+let vce_rf = (vce_rf + other + abs(vce_rf - other))/2
+let other = v(xdut.ion) - v(xdut.xrf.c3)
+let vce_rf = (vce_rf + other + abs(vce_rf - other))/2
+let other = v(xdut.ibrf) - v(xdut.xrf.ez1)
+let vce_rf = (vce_rf + other + abs(vce_rf - other))/2
+let other = v(xdut.xrf.b) - v(xdut.xrf.ez2)
+let vce_rf = (vce_rf + other + abs(vce_rf - other))/2
+let vce_quad = v(xdut.cp) - v(xdut.iop)
+let other = v(xdut.cn) - v(xdut.iop)
+let vce_quad = (vce_quad + other + abs(vce_quad - other))/2
+let other = v(xdut.cp) - v(xdut.ion)
+let vce_quad = (vce_quad + other + abs(vce_quad - other))/2
+let other = v(xdut.cn) - v(xdut.ion)
+let vce_quad = (vce_quad + other + abs(vce_quad - other))/2
+let vce_if = v(vcc) - v(ifp)
+let other = v(vcc) - v(ifn)
+let vce_if = (vce_if + other + abs(vce_if - other))/2
+let vce_peak_rf_v = vecmax(vce_rf)
+let vce_peak_quad_v = vecmax(vce_quad)
+let vce_peak_if_v = vecmax(vce_if)
+let vce_peak_v = vecmax((vce_rf + vce_quad + abs(vce_rf - vce_quad))/2)
+let vce_peak_v = (vce_peak_v + vce_peak_if_v + abs(vce_peak_v - vce_peak_if_v))/2
+echo "vce_peak_v = $&vce_peak_v"
+echo "vce_peak_rf_v = $&vce_peak_rf_v"
+echo "vce_peak_quad_v = $&vce_peak_quad_v"
+echo "vce_peak_if_v = $&vce_peak_if_v"
+
+* lowest follower current over the record
+let follower_p = @q.xdut.xif.xqfpa.qnpn13g2[ic] + @q.xdut.xif.xqfpb.qnpn13g2[ic] + @q.xdut.xif.xqfpc.qnpn13g2[ic] + @q.xdut.xif.xqfpd.qnpn13g2[ic]
+let follower_n = @q.xdut.xif.xqfna.qnpn13g2[ic] + @q.xdut.xif.xqfnb.qnpn13g2[ic] + @q.xdut.xif.xqfnc.qnpn13g2[ic] + @q.xdut.xif.xqfnd.qnpn13g2[ic]
+let follower_min = (follower_p + follower_n - abs(follower_p - follower_n))/2
+let follower_min_ma = 1e3*vecmin(follower_min)
+let follower_mean_ma = 1e3*mean(follower_p)
+echo "follower_min_ma = $&follower_min_ma"
+echo "follower_mean_ma = $&follower_mean_ma"
+.endc
+.end

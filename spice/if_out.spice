@@ -1,0 +1,72 @@
+.subckt if_out VCC CP CN IFP IFN IBIF GND
+
+* loads
+* r_cm takes both sides' 2 i_z at 0.09 V
+* r_l = 270 ohm sets the conversion gain 1 dB under the specification's 10 dB ceiling,
+* the largest value that leaves room for spread, because r_l's own noise falls with it
+xrcm VCC TOP GND rsil w=4u l=38.2u
+xrlp TOP CP GND rsil w=2u l=76.24u
+xrln TOP CN GND rsil w=2u l=76.24u
+
+* if filter
+* 0.98 pF across the collectors puts the differential pole near 300 MHz with 270 ohm sides
+xcif CP CN cap_cmim w=25.6u l=25.6u
+xccmp CP VCC cap_cmim w=12.9u l=12.9u
+xccmn CN VCC cap_cmim w=12.9u l=12.9u
+
+* followers, four units each: 1 mA, and base resistance low enough to keep their noise under r_l's
+xqfpa VCC CP IFP GND npn13G2 Nx=1
+xqfpb VCC CP IFP GND npn13G2 Nx=1
+xqfpc VCC CP IFP GND npn13G2 Nx=1
+xqfpd VCC CP IFP GND npn13G2 Nx=1
+xqfna VCC CN IFN GND npn13G2 Nx=1
+xqfnb VCC CN IFN GND npn13G2 Nx=1
+xqfnc VCC CN IFN GND npn13G2 Nx=1
+xqfnd VCC CN IFN GND npn13G2 Nx=1
+
+* sink reference, one 50 uA unit
+xmref IBIF IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+
+* sinks, twenty units a side for 1 mA
+xmsp01 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp02 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp03 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp04 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp05 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp06 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp07 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp08 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp09 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp10 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp11 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp12 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp13 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp14 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp15 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp16 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp17 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp18 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp19 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp20 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn01 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn02 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn03 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn04 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn05 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn06 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn07 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn08 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn09 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn10 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn11 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn12 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn13 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn14 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn15 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn16 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn17 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn18 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn19 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn20 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+
+.ends if_out

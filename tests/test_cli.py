@@ -1,0 +1,127 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from klomix.twotone import measure
+from synthetic import single_tone, two_tone, write_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"([a-z0-9_]+) = (-?\d+\.\d+)")
+
+
+def run(module, folder, cwd=None):
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    env["PYTHONPATH"] = str(ROOT)
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", module], cwd=cwd or ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
+def figures(stdout):
+    found = {}
+    for line in stdout.splitlines():
+        if "=" in line:
+            match = FIGURE.fullmatch(line)
+            assert match, line
+            found[match[1]] = float(match[2])
+    return found
+
+
+def test_twotone_prints_figures(tmp_path):
+    record = two_tone(gain_db=7.0, iip3_dbm=6.0)
+    write_wrdata(tmp_path / "twotone.dat", record)
+    result = run("klomix.twotone", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    expected = measure(record)
+    assert list(printed) == list(expected)
+    # the file holds nine digits, which moves the IM3 lines slightly
+    for name, value in expected.items():
+        assert printed[name] == pytest.approx(value, abs=5e-3), name
+
+
+def test_twotone_reads_current_folder_by_default(tmp_path):
+    write_wrdata(tmp_path / "twotone.dat", two_tone())
+    result = run("klomix.twotone", None, cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "iip3_dbm" in figures(result.stdout)
+
+
+def test_twotone_missing_file(tmp_path):
+    result = run("klomix.twotone", tmp_path)
+    assert result.returncode == 1
+    assert "twotone.dat: no such file" in result.stderr
+    assert "=" not in result.stdout
+
+
+def test_twotone_truncated_record(tmp_path):
+    write_wrdata(tmp_path / "twotone.dat", two_tone(span=150e-9))
+    result = run("klomix.twotone", tmp_path)
+    assert result.returncode == 1
+    assert "shorter than one" in result.stderr
+    assert "=" not in result.stdout
+
+
+def write_sweep(folder, changes_db):
+    lines = []
+    for index, (level, change) in enumerate(changes_db):
+        name = f"p1db_{index}.dat"
+        write_wrdata(folder / name, single_tone(level_dbm=level, gain_db=6.0 + change, seed=index))
+        lines.append(f"{name} {level}\n")
+    (folder / "p1db_levels.txt").write_text("".join(lines))
+
+
+def test_p1db_prints_figures(tmp_path):
+    write_sweep(tmp_path, [(-30, 0.0), (-10, -0.3), (-8, -0.6), (-6, -1.4)])
+    result = run("klomix.p1db", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert list(printed) == ["gain_db", "ip1db_dbm"]
+    assert printed["gain_db"] == pytest.approx(6.0, abs=0.02)
+    assert printed["ip1db_dbm"] == pytest.approx(-7.0, abs=0.05)
+
+
+def test_p1db_no_crossing(tmp_path):
+    write_sweep(tmp_path, [(-30, 0.0), (0, -0.5), (10, -0.8)])
+    result = run("klomix.p1db", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert list(figures(result.stdout)) == ["gain_db"]
+    assert "no 1 dB gain change up to +10 dBm" in result.stdout
+
+
+def test_p1db_missing_record(tmp_path):
+    write_sweep(tmp_path, [(-30, 0.0), (-10, -0.3)])
+    (tmp_path / "p1db_1.dat").unlink()
+    result = run("klomix.p1db", tmp_path)
+    assert result.returncode == 1
+    assert "p1db_1.dat: no such file" in result.stderr
+    assert "=" not in result.stdout
+
+
+def test_p1db_levels_out_of_order(tmp_path):
+    write_sweep(tmp_path, [(-30, 0.0), (-8, -0.6), (-10, -0.3)])
+    result = run("klomix.p1db", tmp_path)
+    assert result.returncode == 1
+    assert "levels must rise" in result.stderr
+    assert "=" not in result.stdout
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "p1db_levels.txt: no such file"),
+    ("", "no levels"),
+    ("p1db_0.dat\n", "line 1 must be 'FILE LEVEL_DBM'"),
+    ("p1db_0.dat -30 dBm\n", "line 1 must be 'FILE LEVEL_DBM'"),
+    ("p1db_0.dat minus30\n", "line 1 must be 'FILE LEVEL_DBM'"),
+])
+def test_p1db_garbled_levels(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "p1db_levels.txt").write_text(text)
+    result = run("klomix.p1db", tmp_path)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert "=" not in result.stdout
