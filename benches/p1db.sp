@@ -22,7 +22,8 @@ cblock drive rfin 100p
 rload ifp ifn 2k
 cload ifp ifn 2p
 
-.options method=gear reltol=1e-4
+* the default reltol here: with 1e-4 the quad's step size collapsed at 0 dBm and -40 C
+.options method=gear
 
 .control
 set num_threads=1

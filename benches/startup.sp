@@ -1,7 +1,8 @@
 klomixcore start-up from the enable step and from a supply ramp, lo held
 .include $ROOT/spice/klomixcore.spice
 
-* both runs step their sources from the same deck: vcc ramps in 10 us, en steps at 1 us
+* both runs step their sources from the same deck: vcc ramps in 10 us with en high, and
+* en steps at 3 us after vcc has come up with en low
 vcc vcc 0 dc {vdd} pwl(0 {vdd})
 ven en 0 dc 1.2 pwl(0 1.2)
 xdut vcc 0 en rfin lop lon ifp ifn klomixcore
@@ -33,12 +34,15 @@ echo "iz_ua $&iz_ua" > startup_live.txt
 echo "i_vcc $&i_vcc" >> startup_live.txt
 let vdd_now = v(vcc)
 echo "iz_ua = $&iz_ua"
-echo "startup_en.dat 1e-6 12e-6" > startup_runs.txt
+echo "startup_en.dat 3e-6 14e-6" > startup_runs.txt
 echo "startup_ramp.dat 10e-6 21e-6" >> startup_runs.txt
 
 * enable step, supply up
-alter @ven[pwl] = [ 0 0 1u 0 1.01u 1.2 ]
-tran 2n 12u 0 10n
+* the supply comes up first with en low, because the all-off operating point at full
+* supply did not converge at fast_hot
+alter @vcc[pwl] = [ 0 0 1u $&op1.vdd_now ]
+alter @ven[pwl] = [ 0 0 3u 0 3.01u 1.2 ]
+tran 2n 14u 0 10n
 let i_vcc = -i(vcc)
 wrdata startup_en.dat i_vcc
 

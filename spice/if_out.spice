@@ -2,19 +2,19 @@
 
 * loads
 * r_cm takes both sides' 2 i_z at 0.09 V
-* r_l = 270 ohm sets the conversion gain 1 dB under the specification's 10 dB ceiling,
-* the largest value that leaves room for spread, because r_l's own noise falls with it
+* r_l = 255 ohm puts the highest corner's conversion gain 0.5 dB under the specification's
+* 10 dB ceiling: r_l's own noise, referred to the input, falls as r_l rises
 xrcm VCC TOP GND rsil w=4u l=38.2u
-xrlp TOP CP GND rsil w=2u l=76.24u
-xrln TOP CN GND rsil w=2u l=76.24u
+xrlp TOP CP GND rsil w=2u l=71.93u
+xrln TOP CN GND rsil w=2u l=71.93u
 
 * if filter
-* 0.98 pF across the collectors puts the differential pole near 300 MHz with 270 ohm sides
+* 0.98 pF across the collectors puts the differential pole near 320 MHz with 255 ohm sides
 xcif CP CN cap_cmim w=25.6u l=25.6u
 xccmp CP VCC cap_cmim w=12.9u l=12.9u
 xccmn CN VCC cap_cmim w=12.9u l=12.9u
 
-* followers, four units each: 1 mA, and base resistance low enough to keep their noise under r_l's
+* followers, four units each, so their base resistance noise stays well under r_l's
 xqfpa VCC CP IFP GND npn13G2 Nx=1
 xqfpb VCC CP IFP GND npn13G2 Nx=1
 xqfpc VCC CP IFP GND npn13G2 Nx=1
@@ -27,7 +27,9 @@ xqfnd VCC CN IFN GND npn13G2 Nx=1
 * sink reference, one 50 uA unit
 xmref IBIF IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 
-* sinks, twenty units a side for 1 mA
+* sinks, 25 units a side for 1.25 mA
+* the current is set by intermodulation, not by the load: at 1 mA the followers' own
+* distortion of the 1.7 GHz sum products held IIP3 to +5.4 dBm at fast_cold
 xmsp01 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 xmsp02 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 xmsp03 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
@@ -48,6 +50,12 @@ xmsp17 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.
 xmsp18 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 xmsp19 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 xmsp20 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp21 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp22 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp23 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp24 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp25 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+
 xmsn01 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 xmsn02 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 xmsn03 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
@@ -68,5 +76,10 @@ xmsn17 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.
 xmsn18 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 xmsn19 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 xmsn20 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn21 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn22 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn23 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn24 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn25 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 
 .ends if_out
