@@ -32,11 +32,12 @@ set wr_vecnames
 option numdgt=12
 save v(ifp) v(ifn) v(rfin) i(vcc) v(xdut.iop) v(xdut.ion) v(xdut.cp) v(xdut.cn)
 
-* -30 dBm reference, then 2 dB steps from -14 to +2 dBm, where the gain can move
+* -30 dBm reference, then 2 dB steps from -12 to +2 dBm, where the gain can move; nine
+* levels keep the bench inside its share of the ci time, and -28 to -14 dBm are not run
 echo "" > p1db_levels.txt
 let index = 0
-while index < 10
-  let level = -16 + 2*index
+while index < 9
+  let level = -14 + 2*index
   if index = 0
     let level = -30
   end

@@ -15,8 +15,9 @@ LEVELS_FILE = "p1db_levels.txt"
 def single_tone_gain(record, period=SINGLE_TONE_PERIOD):
     """The 100 MHz line of v_if over the 900 MHz line of v_rf, in dB."""
     frame = Frame(record, period)
+    # only the drive is checked: in a 10 ns window the IF's neighbours at 200 and 300 MHz
+    # are real mixing products, which a broken mixer can make stronger than 100 MHz
     frame.check_tones("v_rf", (RF_TONE,))
-    frame.check_tones("v_if", (IF_TONE,))
     output = frame.amplitude("v_if", IF_TONE)
     source = frame.amplitude("v_rf", RF_TONE)
     if output == 0 or source == 0:

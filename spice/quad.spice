@@ -1,6 +1,9 @@
 .subckt quad IOP ION LOBP LOBN CP CN GND
 
-* qm1: lobp, iop side to cp; four units each take the 3.5 mA class-AB peak at -6 dBm near peak f_T
+* qm1: lobp, iop side to cp
+* four units a device: the 3.5 mA class-AB peak at -6 dBm is 0.9 mA a unit, at the
+* npn13G2 tables' f_T peak (260 GHz near 1.1 mA at 27 C), and the quiescent 80 uA a unit still
+* switches within the lo edge
 xqm1a CP LOBP IOP GND npn13G2 Nx=1
 xqm1b CP LOBP IOP GND npn13G2 Nx=1
 xqm1c CP LOBP IOP GND npn13G2 Nx=1

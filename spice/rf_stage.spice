@@ -5,6 +5,8 @@
 xrz RFIN N GND rsil w=4u l=10.17u
 
 * q1 common base, ten units each with its own r_p leg
+* ten units keep r_B at 10.8 ohm a device; at 65 uA a unit the npn13G2 tables give
+* f_T near 64 GHz and g_m/I_C of 35 /V at 27 C, so 900 MHz is 1.4 % of f_T
 * 171.5 ohm a unit, so ten in parallel give r_p = 17.15 ohm, and with the
 * units' own r_E of 2.85 ohm the leg is the 20 ohm of Table I
 xq1a IOP IBRF E1A GND npn13G2 Nx=1

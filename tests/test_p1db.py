@@ -1,6 +1,7 @@
+import numpy as np
 import pytest
 
-from klomix import ExtractionError
+from klomix import ExtractionError, Record
 from klomix.p1db import gain_change_point, measure, single_tone_gain
 from synthetic import single_tone
 
@@ -57,3 +58,11 @@ def test_no_crossing_gives_no_figure():
 def test_bad_levels_fail(levels, message):
     with pytest.raises(ExtractionError, match=message):
         gain_change_point([(level, GAIN_DB) for level in levels])
+
+
+def test_weak_if_line_is_measured_not_refused():
+    # a mixer with its quad wired straight leaves a 200 MHz product above the 100 MHz line
+    record = single_tone(gain_db=-20.0)
+    strong = record.columns["v_if"] + 0.05 * np.cos(2 * np.pi * 200e6 * record.time)
+    weak = Record(record.time, {**record.columns, "v_if": strong}, record.source)
+    assert single_tone_gain(weak) == pytest.approx(-20.0, abs=0.05)

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed once before any circuit existed, by hand calculation from the kit's
+model cards and Gilbert's paper, and fixed before the first block was drawn. A second reading
+of the plan and the specification added the start-up case at the end of the table. Every
+case is covered by a bench of the sign-off configuration or by a recorded run. The results
+are schematic simulations from ``signoff run signoff/klomixcore.toml --only spec`` at the five
+corners of the specification (tt, slow_cold, slow_hot, fast_cold, fast_hot), nominal devices
+unless a mismatch run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 22 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 1
+     - With no IF filter the 1.7 GHz sum products reach the followers as large as the IF
+       lines, the sinks cut off into the 2 pF load and IIP3 falls near -7 dBm at tt.
+     - Blocks iip3, iip3_mismatch and ip1db at every corner.
+     - C_IF of 0.98 pF across the collectors and 0.25 pF to VCC on each, for a pole near
+       320 MHz. Followers at 1.25 mA, set by the fast_cold intercept.
+     - twotone (iip3_dbm, follower_min_ma) and p1db at all corners.
+     - IIP3 +7.4 to +10.4 dBm (+8.6 dBm lowest of ten mismatch seeds). Lowest follower
+       current 0.65 mA, 58 % of its mean. P1dB -1.3 to +1.5 dBm.
+   * - 2
+     - The noise budget used the untee'd cell, a 108 ohm unit r_B and a 290 K device
+       temperature. The tee-padded 20/20 stage is 1.8 nV/rtHz, so NF is near 9.4 dB at tt
+       and 10 dB hot.
+     - Blocks nf at the hot corners and probably at tt.
+     - R_Z = R_P chosen from a recorded sweep, R_L raised to the gain ceiling, four-unit
+       followers, 10-unit RF devices.
+     - noise at all corners with its contributions by block, and the R_Z sweep.
+     - Not met: 8.5 to 10.4 dB, above 9 dB at tt, slow_hot and fast_hot. Listed as pending
+       after three recorded attempts.
+   * - 3
+     - The V_CE table assumed a balanced quad, a fixed LO swing and too steep a V_BE slope.
+       Held in one state at 3.6 V and 125 C, Q1 and Q4 reached 1.53 V.
+     - Blocks vce_max.
+     - Shared R_CM above both R_L, V_LOCM near VCC/2 + 2 V_BE - 0.56 V, and the row judged
+       in every static LO state.
+     - op at 3.6 V, 125 C on every process corner in three LO states, and again at -40 C;
+       twotone prints vce_peak_v.
+     - Highest static V_CE 1.405 V (Q1, held), 1.353 V at -40 C. Highest transient V_CE
+       1.41 V at fast_hot.
+   * - 4
+     - An LO buffer input bias 0.9 V under VCC put the input pair at 1.57 to 1.66 V V_CE at
+       3.6 V.
+     - Blocks vce_max.
+     - Self-bias a PTAT 0.55 V below VCC. The buffer became one limiting pair driven from
+       the pins, so no HBT of it sees the bias drop plus a full load.
+     - op prints vce_max_lo_v at 125 C and -40 C.
+     - 0.94 to 1.04 V at 125 C, 0.90 to 0.92 V at -40 C.
+   * - 5
+     - The running LO moves the supply current by 6 to 12 %, and timing the ramp case from
+       its start left too little time, so the start-up figure never settled.
+     - Blocks startup at every corner.
+     - LO held by 0.4 V DC, timed from the EN step and from the end of the ramp.
+     - startup at all corners.
+     - 0.74 to 1.37 us, set by the EN step. The ramp case is settled when the ramp ends.
+   * - 6
+     - A hold applied through the LO coupling capacitors never holds the quad, so the
+       amplifier-mode benches measured the wrong state.
+     - Blocks s11, nf, if_stability and the model's gain.
+     - 0.4 V DC directly across LOP-LON, with no coupling capacitors.
+     - Every held bench prints lob_hold_v beside its figure.
+     - 0.23 to 0.41 V, the buffer's full limited swing, at every corner.
+   * - 7
+     - Class-AB operation at -6 dBm pulls the collector DC down 0.1 to 0.15 V on top of the
+       IF swing, and the quad reached 0.36 V V_CE at slow_cold.
+     - Degrades margin, ip1db at risk.
+     - The IF filter of case 1 and the recomputed V_CE table.
+     - p1db prints quad_vce_min_v at -6 dBm at every corner.
+     - Still short of the plan's 0.42 V: 0.21 V at slow_cold and 0.10 V at slow_hot, after
+       R_L rose to 255 ohm for noise. The row itself holds (P1dB -1.3 dBm worst). Listed as
+       an open item.
+   * - 8
+     - NF at 860 to 930 MHz in amplifier mode multiplies the follower noise through the IF
+       filter's loss, and stability judged from RFIN hides a follower resonance.
+     - Makes nf and if_stability measure the wrong thing.
+     - NF taken in the IF band with a 10 nF DC block; stability from the differential output
+       impedance with the real load.
+     - noise also prints nf_900mhz_db; stability at all corners.
+     - 900 MHz figure 9.2 to 14.0 dB, for comparison only. Output impedance peaking 0 dB at
+       every corner: the largest value is at 100 MHz.
+   * - 9
+     - A 21-level P1dB sweep at five corners costs 32 CPU-minutes and the whole run 70 to 100.
+     - Degrades CI time.
+     - P1dB on fewer levels, faults aimed at short benches, benches on all cores.
+     - CI wall time in the README.
+     - Nine levels a corner: the -30 dBm reference, then 2 dB steps from -12 to +2 dBm.
+       Levels from -28 to -14 dBm are not run.
+   * - 10
+     - The start-up row passed with a bias cell that never starts: with EN high during a
+       10 us ramp the dead cell's supply current is already flat, so the figure reads 0 us.
+     - Lets a dead mixer ship.
+     - The bench gives no figure unless both runs end within 2 % of the supply current of a
+       live operating point (I_Z of 65 uA or more) at the same corner.
+     - startup, and the planted fault startup_kick_open, which leaves the start-up kick
+       device unconnected.
+     - With the fault the cell rests at zero current, both runs end at 0.77 mA against the
+       live 5.50 mA at tt, and no figure is printed.
