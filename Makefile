@@ -19,6 +19,8 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 test: unit
+	@echo "open items (signoff/pending):"
+	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
