@@ -1,6 +1,9 @@
 Bias cell slips
 ===============
 
+These were met in a schematic testbench of the bias cell alone, run while designing and not
+kept in the project.
+
 Resistor length given as a parameter
 ------------------------------------
 Writing the PTAT resistor length as ``l={rlen}u`` inside the subcircuit did not give

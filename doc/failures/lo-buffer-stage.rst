@@ -15,7 +15,8 @@ Fix
 ---
 One limiting pair is driven straight from the pins through 4 kohm rsil bypassed by 200 fF,
 with a 25 uA PTAT sink at each base for the level shift. The 50 ohm and 2 pF source drives
-the bases directly. Edges are 26 to 85 ps on every corner (unit bench, schematic).
+the bases directly. Edges are 26 to 85 ps on every corner, from a schematic testbench of the buffer alone
+driving the quad, which was run while designing and is not kept in the project.
 
 Related slips on the way, each replaced:
 
