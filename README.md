@@ -68,7 +68,7 @@ The project needs the `signoff` command, installed on the machine, and ngspice 4
 IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is a
 sign-off. `SIGNOFF OPEN` means that every failure stands in signoff/pending with its reason.
 CI (`.ci/run`) installs numpy and pytest and runs `make test`, which prints the open items of
-signoff/pending before the sign-off runs. On a clean clone with an empty HOME it took 11 min
+signoff/pending before the sign-off runs. On a clean clone with an empty HOME it took 10 min
 38 s of wall time on 8 cores (2026-12-23, verdict SIGNOFF OPEN with function_tt met), against
 an aim of 30 minutes. `make tables` also needs matplotlib.
 
