@@ -4,18 +4,26 @@ CONFIG := signoff/klomixcore.toml
 BENCHES := s11 twotone p1db noise op startup stability
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: tables typical corners test unit sweep-rz
+.PHONY: setup tables typical corners test unit sweep-rz
 
-tables:
+# python packages, installed once per change of the list
+setup: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@mkdir -p build
+	@touch $@
+
+tables: setup
 	$(PYTHON) tables/hbt_tables.py
 
-typical:
+typical: setup
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(words $(BENCHES))
 
-corners:
+corners: setup
 	$(SIGNOFF) run $(CONFIG) --only spec
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
 test: unit

@@ -30,13 +30,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(ifp) v(ifn) v(rfin) i(vcc) v(xdut.iop) v(xdut.ion) v(xdut.cp) v(xdut.cn)
+save v(ifp) v(ifn) v(rfin) i(vcc) v(xdut.iop) v(xdut.ion) v(xdut.cp) v(xdut.cn) v(xdut.xrf.e1a) v(xdut.xrf.c3)
 
-* -30 dBm reference, then 2 dB steps from -12 to +2 dBm, where the gain can move; nine
-* levels keep the bench inside its share of the ci time, and -28 to -14 dBm are not run
+* -30 dBm reference, then 2 dB steps from -12 to +10 dBm, where the gain can move; -28 to
+* -14 dBm are not run, to keep the bench inside its share of the ci time
 echo "" > p1db_levels.txt
 let index = 0
-while index < 9
+while index < 13
   let level = -14 + 2*index
   if index = 0
     let level = -30
@@ -62,6 +62,13 @@ while index < 9
     let quad_vce = (quad_vce + other - abs(quad_vce - other))/2
     let quad_vce_min_v = vecmin(quad_vce)
     echo "quad_vce_min_v = $&quad_vce_min_v"
+
+    * rf stage, q1 and the q4 cascode
+    let rf_vce = v(xdut.iop) - v(xdut.xrf.e1a)
+    let other = v(xdut.ion) - v(xdut.xrf.c3)
+    let rf_vce = (rf_vce + other - abs(rf_vce - other))/2
+    let rf_vce_min_v = vecmin(rf_vce)
+    echo "rf_vce_min_v = $&rf_vce_min_v"
   end
   destroy all
   setplot const

@@ -1,4 +1,9 @@
 klomixcore input match, amplifier mode
+.include $ROOT/spice/rf_stage.spice
+.include $ROOT/spice/quad.spice
+.include $ROOT/spice/if_out.spice
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/lo_buffer.spice
 .include $ROOT/spice/klomixcore.spice
 
 vcc vcc 0 {vdd}
@@ -32,5 +37,11 @@ let s11_worst_db = vecmax(s11)
 let rin_900_ohm = real(zin[8])
 echo "s11_worst_db = $&s11_worst_db"
 echo "rin_900_ohm = $&rin_900_ohm"
+
+* datasheet figure: 200 fF across the port for a pad and its esd protection
+let zpad = 1/(1/zin + j(2*pi*frequency*200e-15))
+let s11_pad = db((zpad - 50)/(zpad + 50))
+let s11_pad_worst_db = vecmax(s11_pad)
+echo "s11_pad_worst_db = $&s11_pad_worst_db"
 .endc
 .end

@@ -1,4 +1,9 @@
 klomixcore start-up from the enable step and from a supply ramp, lo held
+.include $ROOT/spice/rf_stage.spice
+.include $ROOT/spice/quad.spice
+.include $ROOT/spice/if_out.spice
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/lo_buffer.spice
 .include $ROOT/spice/klomixcore.spice
 
 * both runs step their sources from the same deck: vcc ramps in 10 us with en high, and
@@ -36,10 +41,12 @@ let vdd_now = v(vcc)
 echo "iz_ua = $&iz_ua"
 echo "startup_en.dat 3e-6 14e-6" > startup_runs.txt
 echo "startup_ramp.dat 10e-6 21e-6" >> startup_runs.txt
+echo "startup_en.dat 2.5e-6 3e-6" > startup_off.txt
 
 * enable step, supply up
 * the supply comes up first with en low, because the all-off operating point at full
-* supply did not converge at fast_hot
+* supply did not converge at fast_hot. The off current is read over the last 0.5 us
+* before the step.
 alter @vcc[pwl] = [ 0 0 1u $&op1.vdd_now ]
 alter @ven[pwl] = [ 0 0 3u 0 3.01u 1.2 ]
 tran 2n 14u 0 10n

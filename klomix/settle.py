@@ -10,6 +10,8 @@ from .vce import LIVE_IZ_UA
 TOLERANCE = 0.02
 LIVE_FILE = "startup_live.txt"
 RUNS_FILE = "startup_runs.txt"
+OFF_FILE = "startup_off.txt"
+OFF_SAMPLES = 10
 
 
 def settle_time(record, event):
@@ -29,6 +31,21 @@ def settle_time(record, event):
     error = np.abs(current[last:last + 2] - final) - TOLERANCE * final
     crossing = time[last] + (time[last + 1] - time[last]) * error[0] / (error[0] - error[1])
     return max(0.0, crossing - event)
+
+
+def off_current(record, start, stop):
+    """Mean supply current over a window that lies wholly before the enable step, in A."""
+    time = record.time
+    if not start < stop:
+        raise ExtractionError(f"{record.source}: off window {start:g} to {stop:g} s is empty")
+    if start < time[0] or stop > time[-1]:
+        raise ExtractionError(f"{record.source}: off window {start:g} to {stop:g} s lies outside the record")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < OFF_SAMPLES:
+        raise ExtractionError(f"{record.source}: only {np.count_nonzero(inside)} points in the off window")
+    # trapezoidal mean, since the time steps are uneven
+    window = time[inside]
+    return float(np.trapezoid(record["i_vcc"][inside], window) / (window[-1] - window[0]))
 
 
 def _read_rows(path, what, width):
@@ -87,6 +104,12 @@ def _main(folder):
     runs = [(read_record(folder / name, columns=("i_vcc",)), event, stop)
             for name, event, stop in _read_rows(folder / RUNS_FILE, "run list", 3)]
     figures, notes = measure(live, runs)
+    windows = _read_rows(folder / OFF_FILE, "off window", 3)
+    if len(windows) != 1:
+        raise ExtractionError(f"{folder / OFF_FILE}: expected one off window, found {len(windows)}")
+    name, start, stop = windows[0]
+    off = off_current(read_record(folder / name, columns=("i_vcc",)), start, stop)
+    figures["idd_off_ua"] = off * 1e6
     for note in notes:
         print(note)
     print_figures(figures)

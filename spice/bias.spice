@@ -1,4 +1,4 @@
-.subckt bias VCC EN IBRF IBLO IBIF GND
+.subckt bias VCC EN IBRF IBLO IBIF ENABLE GND
 
 * delta-vbe pair, 1:8, drawn as one 3x3 centroid with xq1 in the middle
 xq1 base base GND GND npn13G2 Nx=1
@@ -26,7 +26,7 @@ xr8 tap7 GND GND rsil w=1u l=99.3u
 xmcascode1 cascode cascode base GND sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmcascode2 mirror cascode collector GND sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* pmos mirror, two 5 uA units a branch (10 uA, 20 uA of the specification's 60 uA own-current limit)
+* pmos mirror, two 5 uA units a branch, so the cell's own two branches draw 20 uA
 * unit w/l = 4u/2u stays saturated with 0.9 V across it (IBRF at 1.8 V on 2.7 V), and
 * keeps the gate line small enough to settle in 0.3 us
 xmref1a mirror mirror VCC VCC sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -74,6 +74,7 @@ xmif09 IBIF mirror VCC VCC sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68
 xmif10 IBIF mirror VCC VCC sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * enable level shift
+* ENABLE is the shifted level at VCC swing, which also opens the lo buffer's off switch.
 * EN drives gates only, so it may sit above VCC while the supply ramps. The long pmos
 * limits the current against xmlevel_n to under 0.6 uA with EN at 1.0 V and VCC at 3.6 V,
 * and still outpulls xmlevel_n's leakage with EN at 0.3 V at 125 C.
@@ -92,8 +93,8 @@ xmoff_base base disable GND GND sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd
 
 * start-up
 * one 5 uA unit senses the cell. Its copy in xmsense_sink outpulls the 0.3 to 1.2 uA
-* of xmkick_pullup once the cell runs at a quarter of its current or less, and the kick
-* device is then off (its gate near 20 mV).
+* of xmkick_pullup once the cell reaches a quarter of its current, and the kick device
+* is then off (its gate near 20 mV).
 xmsense sense mirror VCC VCC sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmsense_diode sense sense GND GND sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmsense_sink kick sense GND GND sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

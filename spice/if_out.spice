@@ -9,7 +9,8 @@ xrlp TOP CP GND rsil w=2u l=71.93u
 xrln TOP CN GND rsil w=2u l=71.93u
 
 * if filter
-* 0.98 pF across the collectors puts the differential pole near 320 MHz with 255 ohm sides
+* 0.98 pF across the collectors and 0.25 pF from each to VCC put the differential pole near
+* 280 MHz with 255 ohm sides
 xcif CP CN cap_cmim w=25.6u l=25.6u
 xccmp CP VCC cap_cmim w=12.9u l=12.9u
 xccmn CN VCC cap_cmim w=12.9u l=12.9u

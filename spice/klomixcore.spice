@@ -3,8 +3,8 @@
 xrf RFIN IOP ION IBRF GND rf_stage
 xquad IOP ION LOBP LOBN CP CN GND quad
 xif VCC CP CN IFP IFN IBIF GND if_out
-xbias VCC EN IBRF IBLO IBIF GND bias
-xlo VCC LOP LON LOBP LOBN IBLO GND lo_buffer
+xbias VCC EN IBRF IBLO IBIF ENABLE GND bias
+xlo VCC LOP LON LOBP LOBN IBLO ENABLE GND lo_buffer
 
 * estimated wire loads, schematic only
 * 0.1 fF/um of Metal2 over substrate for the routes the floorplan needs

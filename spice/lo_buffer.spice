@@ -1,4 +1,4 @@
-.subckt lo_buffer VCC LOP LON LOBP LOBN IBLO GND
+.subckt lo_buffer VCC LOP LON LOBP LOBN IBLO ENABLE GND
 
 * bias mirror reference, one 50 uA unit
 xmref IBLO IBLO GND GND sg13_hv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
@@ -12,7 +12,7 @@ xrinn LON VSELF GND rsil w=0.5u l=436u
 
 * ptat level shift to the pair bases
 * 25 uA through R_B and 4 k puts the bases 0.25 V (27 C) below VSELF, which keeps the pair
-* between 0.5 and 1.4 V V_CE at every point of the V_CE table. The stacked unit halves the ratio.
+* near 0.9 to 1.1 V V_CE self-biased over supply and temperature. The stacked unit halves the ratio.
 xrshp LOP BASEP GND rsil w=0.5u l=290u
 xrshn LON BASEN GND rsil w=0.5u l=290u
 xmshp0 BASEP IBLO SHIFTP GND sg13_hv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
@@ -28,7 +28,7 @@ xqp LOBN BASEP TAIL GND npn13G2 Nx=1
 xqn LOBP BASEN TAIL GND npn13G2 Nx=1
 
 * tail, 20 units: 1.0 mA (27 C) sets 10-90 % edges under 100 ps into the quad and
-* 30 fF at slow_hot, inside the 1.5 mA supply budget
+* 30 fF at slow_hot, inside the buffer's 1.5 mA share of the supply budget
 xmtail0 TAIL IBLO GND GND sg13_hv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xmtail1 TAIL IBLO GND GND sg13_hv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xmtail2 TAIL IBLO GND GND sg13_hv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
@@ -51,21 +51,23 @@ xmtail18 TAIL IBLO GND GND sg13_hv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u p
 xmtail19 TAIL IBLO GND GND sg13_hv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
 * output load and common mode
-* 762 and 495 ohm give 300 ohm a side, so 1.0 mA swings +-150 mV (27 C)
-* The divider weights VCC by 0.42, not one half, because the stack voltage rises with its own
-* current at high VCC. This holds V_LOCM near 2.60 V at 3.6 V and 125 C on every process corner.
-xrtopp VCC LOBP GND rsil w=0.5u l=54.2u
-xrtopn VCC LOBN GND rsil w=0.5u l=54.2u
-xrbotp LOBP CMNODE GND rsil w=0.5u l=34.7u
-xrbotn LOBN CMNODE GND rsil w=0.5u l=34.7u
-xrcm CMNODE STACK GND rsil w=2u l=6.9u
+* 1280 and 400 ohm give 300 ohm a side, so 1.0 mA swings +-150 mV (27 C)
+* Below about 3 V the stack is off and V_LOCM sits a PTAT 0.64 V (27 C) under VCC, so the
+* quad keeps 0.3 V of V_CE at -6 dBm on 2.7 V. Above it the stack clamps V_LOCM through
+* xrcm, which holds every HBT under 1.5 V at 3.6 V. xrcm is trimmed so that q1 and the
+* quad reach the same static V_CE at 3.6 V and 125 C.
+xrtopp VCC LOBP GND rsil w=0.5u l=92u
+xrtopn VCC LOBN GND rsil w=0.5u l=92u
+xrbotp LOBP CMNODE GND rsil w=0.5u l=27.9u
+xrbotn LOBN CMNODE GND rsil w=0.5u l=27.9u
+xrcm CMNODE STACK GND rsil w=0.5u l=95u
 
-* three-diode stack, two units a diode to halve the emitter resistance drop at 1.3 mA
-xqstack0a STACK STACK STACK1 GND npn13G2 Nx=1
-xqstack0b STACK STACK STACK1 GND npn13G2 Nx=1
-xqstack1a STACK1 STACK1 STACK2 GND npn13G2 Nx=1
-xqstack1b STACK1 STACK1 STACK2 GND npn13G2 Nx=1
-xqstack2a STACK2 STACK2 GND GND npn13G2 Nx=1
-xqstack2b STACK2 STACK2 GND GND npn13G2 Nx=1
+* three-diode stack
+xqstack0 STACK STACK STACK1 GND npn13G2 Nx=1
+xqstack1 STACK1 STACK1 STACK2 GND npn13G2 Nx=1
+xqstack2 STACK2 STACK2 STACKOFF GND npn13G2 Nx=1
+
+* off switch: with EN low nothing else of the buffer draws from VCC
+xmstack STACKOFF ENABLE GND GND sg13_hv_nmos w=10u l=0.45u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 
 .ends lo_buffer

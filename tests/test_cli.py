@@ -125,3 +125,16 @@ def test_p1db_garbled_levels(tmp_path, text, message):
     assert result.returncode == 1
     assert message in result.stderr
     assert "=" not in result.stdout
+
+
+def test_conversion_prints_single_tone_gain(tmp_path):
+    write_wrdata(tmp_path / "conversion.dat", single_tone(gain_db=7.5))
+    result = run("klomix.conversion", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["gain_db"] == pytest.approx(7.5, abs=0.02)
+
+
+def test_conversion_without_record_fails(tmp_path):
+    result = run("klomix.conversion", tmp_path)
+    assert result.returncode == 1
+    assert "conversion.dat: no such file" in result.stderr

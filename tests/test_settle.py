@@ -74,3 +74,41 @@ def test_missing_and_truncated_files_fail(tmp_path):
     (tmp_path / "startup_live.txt").write_text("iz_ua\n")
     with pytest.raises(ExtractionError, match="NAME NUMBER"):
         _main(tmp_path)
+
+
+def test_off_current_is_the_window_mean():
+    time = np.linspace(0, 4e-6, 4001)
+    current = np.where(time < 2e-6, 3e-6, 1e-3)
+    record = Record(time, {"i_vcc": current})
+    from klomix.settle import off_current
+    assert off_current(record, 1e-6, 2e-6 - 1e-9) == pytest.approx(3e-6, rel=1e-9)
+    # a window that takes in the step sees the on current too
+    assert off_current(record, 1.5e-6, 2.5e-6) == pytest.approx((3e-6 + 1e-3) / 2, rel=2e-3)
+
+
+def test_off_window_outside_or_empty_fails():
+    from klomix.settle import off_current
+    record = exponential_start(3e-6, 0.2e-6)
+    with pytest.raises(ExtractionError, match="outside the record"):
+        off_current(record, 11e-6, 13e-6)
+    with pytest.raises(ExtractionError, match="is empty"):
+        off_current(record, 2e-6, 1e-6)
+    with pytest.raises(ExtractionError, match="points in the off window"):
+        off_current(record, 1e-6, 1e-6 + 1e-9)
+
+
+def test_off_figure_read_from_the_window_file(tmp_path, capsys):
+    from klomix.settle import _main
+    record = exponential_start(3e-6, 0.2e-6, stop=14e-6, source="startup_en.dat")
+    write_wrdata(tmp_path / "startup_en.dat", record)
+    (tmp_path / "startup_live.txt").write_text("iz_ua 650\ni_vcc 5e-3\n")
+    (tmp_path / "startup_runs.txt").write_text("startup_en.dat 3e-6 14e-6\n")
+    (tmp_path / "startup_off.txt").write_text("startup_en.dat 2.5e-6 3e-6\n")
+    _main(tmp_path)
+    assert "idd_off_ua = 0.0010" in capsys.readouterr().out
+    (tmp_path / "startup_off.txt").write_text("startup_en.dat 2.5e-6\n")
+    with pytest.raises(ExtractionError, match="NAME NUMBER NUMBER"):
+        _main(tmp_path)
+    (tmp_path / "startup_off.txt").unlink()
+    with pytest.raises(ExtractionError, match="cannot read off window"):
+        _main(tmp_path)
