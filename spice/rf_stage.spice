@@ -94,8 +94,13 @@ xrz2 EZ2 GND GND rsil w=1u l=23.45u
 
 * decoupling
 * 30 pF holds the base line to 53 ohm at 100 MHz, under a twentieth of the
-* bias branch's own impedance, so its noise stays off q1's base in amplifier mode
-xcbl IBRF GND cap_cmim w=141u l=141u
-xcb B GND cap_cmim w=82u l=82u
+* bias branch's own impedance, so its noise stays off q1's base in amplifier mode.
+* Both capacitors are split into units under the rules' 75 um square MIM limit.
+xcbla IBRF GND cap_cmim w=70.5u l=70.5u
+xcblb IBRF GND cap_cmim w=70.5u l=70.5u
+xcblc IBRF GND cap_cmim w=70.5u l=70.5u
+xcbld IBRF GND cap_cmim w=70.5u l=70.5u
+xcba B GND cap_cmim w=58u l=58u
+xcbb B GND cap_cmim w=58u l=58u
 
 .ends rf_stage
