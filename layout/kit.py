@@ -1,6 +1,8 @@
 import math
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -156,7 +158,15 @@ def _klayout():
     if _pya is None:
         sys.path += [str(KLAYOUT_TECH / "python"), str(KLAYOUT_TECH / "python" / "pycell4klayout-api" / "source" / "python")]
         import pya
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        # the kit's library writes and deletes fixed file names in the temporary folder as
+        # it loads, so two drawings started together would collide: give each its own folder
+        private = tempfile.mkdtemp(prefix="sg13g2_pcells_")
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = None
+            shutil.rmtree(private, ignore_errors=True)
         if pya.Library.library_by_name("SG13_dev") is None:
             raise KitError("the kit's PCell library SG13_dev did not register")
         _pya = pya

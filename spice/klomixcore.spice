@@ -6,8 +6,9 @@ xif VCC CP CN IFP IFN IBIF GND if_out
 xbias VCC EN IBRF IBLO IBIF ENABLE GND bias
 xlo VCC LOP LON LOBP LOBN IBLO ENABLE GND lo_buffer
 
-* estimated wire loads, schematic only
-* 0.1 fF/um of Metal2 over substrate for the routes the floorplan needs
+* estimated wire loads of the routes between blocks
+* 0.1 fF/um of Metal2 over substrate. Wiring inside rf_stage, quad and bias comes from
+* their extracted layouts.
 xwrf RFIN GND cparasitic c=15f
 xwiop IOP GND cparasitic c=20f
 xwion ION GND cparasitic c=20f
@@ -18,5 +19,6 @@ xwcn CN GND cparasitic c=20f
 xwibrf IBRF GND cparasitic c=10f
 xwiblo IBLO GND cparasitic c=10f
 xwibif IBIF GND cparasitic c=10f
+xwenable ENABLE GND cparasitic c=10f
 
 .ends klomixcore

@@ -21,3 +21,20 @@ now named ``p1db_N`` and the level is computed from the loop index. In the noise
 densities of the first run live in plot ``noise1`` and must be named so from a later plot.
 A maximum of several figures is written as ``(a + b + abs(a - b))/2``, because ``vecmax(a,b)``
 treats the pair as a complex number.
+
+Operating point at the lowest enable level
+------------------------------------------
+With the LO buffer's off switch in place, an operating point with EN at 1.0 V did not
+converge at the fast corners at 3.6 V and 125 C: the HBT temperature nodes went to NaN on
+the first iteration, and gmin and source stepping failed after it. The same point with EN at
+1.2 V converges, as did the earlier circuit at 1.0 V. A transient start with EN stepped to
+1.0 V settled at tt, slow_cold and fast_hot (doc/crossings.rst), so the failure is the
+simulator's. The benches keep EN at 1.2 V.
+
+Stale PCell files when two drawings start together
+--------------------------------------------------
+A fault run rebuilt the quad and the bias layouts at the same moment, and one of them
+stopped with FileNotFoundError on /tmp/rfnmos_code_pre.py: the kit's PCell library writes
+and deletes fixed file names in the temporary folder while it loads. layout/kit.py now
+points the temporary folder at a private one for that import. Four drawings started
+together then all completed.

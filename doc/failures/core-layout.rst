@@ -1,0 +1,47 @@
+Core layout slips
+=================
+
+Met while drawing rf_stage, quad and bias with layout/core.py and checking each block with
+its own configuration (``signoff run signoff/BLOCK.toml``). Each was fixed before the
+block passed.
+
+Bench probes lost in the extraction
+-----------------------------------
+The RF stage's first layout passed LVS "with 9 symmetries": the ten units of each device
+are connected alike, so LVS could not tell them apart although each Q1 unit has its own
+emitter net. The extracted Q1 units came out as X58, X60 and so on, and the probes
+``@q.xdut.xrf.xq1a.qnpn13g2[ic]`` that the s11, op and start-up benches sum for I_Z would
+have failed. The layout now labels each unit's emitter net with the schematic's name
+(E1A to E3J, EZ1, EZ2, Metal2 text). LVS pairs the units by those names, and the
+extracted Q1 units keep their instance names.
+
+Two cut grids on one spot (rf_stage)
+------------------------------------
+DRC failed on Via1 and Via2 width and space (V1.a, V1.b, V2.a, V2.b) near x = 180 um,
+where the capacitors' ground via stacks overlapped the tie columns' stacks and put two
+grids of cuts over each other. The capacitor bottom plates now reach ground through the
+tie columns.
+
+Thick-oxide and implant spacing (bias)
+--------------------------------------
+The first bias layout broke three rules. The nmosHV row at 1.32 um spacing left the
+ThickGateOx of neighbours 0.78 um apart against 0.86 um (TGO.e), so the row was spread.
+The pmosHV PCells at a 3.1 um pitch left their own pSD shapes 0.06 um apart (pSD.b), so
+each PMOS row is now covered by one pSD rectangle. The xq1 collector-to-base straps came
+within 0.20 um of the emitter Metal1 against 0.22 um (M1.e) and were narrowed.
+
+Unequal coupling in the quad
+----------------------------
+With every pair's jogs on the same side in every column, the extracted quad had CN to ION
+6.2 fF against CN to IOP 3.2 fF, and CP to LOBP 4.0 fF against CP to LOBN 2.2 fF. The
+collector and base pairs are now mirrored column by column, and the LO buses moved 1 um
+clear of the collector buses. The pairs then read 4.18/4.21 fF (CP to IOP/ION), 4.74/4.70
+fF (CN to IOP/ION) and 2.61/3.03 fF (CP to LOBP/LOBN). Note that ``signoff run`` does not
+rewrite build/extracted/quad.spice: coupling is read from a fresh ``signoff extract``.
+
+HBT collector contacts and the latch-up rule
+--------------------------------------------
+layout/latchup.py counts the npn13G2's collector contact as N+ Activ outside NWell, which
+it is: it lies outside the cell's pSD. The first RF stage layout failed the rule in 12
+places, with ties only at the ends of groups. Ties now sit under every Q4 and on every
+Q2/Q3 boundary, 42 in all.

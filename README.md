@@ -31,46 +31,85 @@ the quad. The design holds its figures from -40 to 125 C and 2.7 to 3.6 V.
 
 ## Results
 
-Schematic simulations from `signoff run signoff/klomixcore.toml --only spec` (2026-12-23),
-five corners, nominal devices except the mismatch rows. Worst and best over the corners.
+Figures from `signoff run signoff/klomixcore.toml --only spec` (2026-12-24), five corners,
+nominal devices except the mismatch rows. rf_stage, quad and bias are simulated from their
+extracted layouts (capacitance only), if_out and lo_buffer from their schematics; signoff's
+own table calls such a mixed netlist "schematic". Worst and best over the corners.
 
 | figure | specification | worst | best | status |
 |---|---|---|---|---|
-| S11, 860 to 930 MHz | -10 dB or less | -13.5 dB (slow_hot) | -36.4 dB | met |
-| conversion gain, two tones | 3 to 10 dB, spread 3 dB or less | 8.01 to 9.53 dB | spread 1.52 dB | met |
-| IIP3, two tones of -25 dBm | +5 dBm or more (stretch +9) | +7.4 dBm (fast_cold) | +10.4 dBm | met, stretch missed |
-| IIP3, ten mismatch seeds at tt | +5 dBm or more | +8.6 dBm | +11.0 dBm | met |
-| input P1dB | -6 dBm or more | -1.3 dBm (slow_cold) | +1.5 dBm | met |
-| amplifier-mode NF, estimate | 9 dB or less (stretch 7.5) | 10.4 dB (slow_hot) | 8.5 dB | **missed** at tt (9.2), slow_hot, fast_hot |
-| highest HBT V_CE, 3.6 V, 125 C | 1.5 V or less | 1.405 V | 1.402 V | met |
-| supply current, tt, 3.0 V, 27 C | 6 mA or less | 5.53 mA | | met |
-| start-up settling | 5 us or less | 1.37 us | 0.74 us | met |
+| S11, 860 to 930 MHz | -10 dB or less | -13.5 dB (slow_hot) | -34.1 dB | met |
+| conversion gain, two tones | 3 to 10 dB, spread 3 dB or less | 7.91 to 9.51 dB | spread 1.61 dB | met |
+| IIP3, two tones of -25 dBm | +5 dBm or more (stretch +9) | +6.1 dBm (slow_hot) | +12.1 dBm | met, stretch missed at slow_hot and slow_cold |
+| IIP3, ten mismatch seeds at tt | +5 dBm or more | +9.1 dBm | +10.7 dBm | met |
+| input P1dB | -6 dBm or more | +0.3 dBm (slow_cold) | +2.3 dBm | met |
+| amplifier-mode NF, estimate | 9 dB or less (stretch 7.5) | 10.45 dB (slow_hot) | 8.49 dB | **missed** at tt (9.21), slow_hot, fast_hot |
+| highest HBT V_CE, 3.6 V, 125 C | 1.5 V or less | 1.388 V | 1.373 V | met |
+| supply current, tt, 3.0 V, 27 C | 6 mA or less | 5.25 mA | | met |
+| start-up settling | 5 us or less | 1.44 us | 0.80 us | met |
 | IF output impedance peaking | 1 dB or less | 0 dB | 0 dB | met |
 | model against transistors | 0.5 dB or less | | | not built |
+| off current, EN low (own row) | 10 uA or less | 2.43 uA | 0.07 uA | met |
+| lowest quad V_CE at -6 dBm (own row) | 0.3 V or more | 0.37 V | 0.62 V | met |
 
-The noise figure stays in signoff/pending with its best figures; doc/failures/noise-figure.rst
-records the three attempts. The datasheet (doc/datasheet.rst) gives every figure by corner.
+Each drawn block is also signed off alone, on its own extracted layout with the others as
+schematics (`signoff run signoff/BLOCK.toml`, 2026-12-24):
+
+| block | row | tt | second corner | third corner | area (LVS) |
+|---|---|---|---|---|---|
+| rf_stage | S11, at most -10 dB | -34.1 dB | -13.5 dB (slow_hot) | -15.1 dB (fast_cold) | 42506 um2 (356 x 119 um) |
+| quad | conversion gain, 3 to 10 dB | 9.07 dB | 7.94 dB (slow_hot) | 9.53 dB (fast_cold) | 1115 um2 (30 x 37 um) |
+| bias | start-up, at most 5 us | 1.09 us | 1.43 us (slow_cold) | 0.79 us (fast_hot) | 6416 um2 (130 x 50 um) |
+
+The decoupling capacitors take about 27,600 um2 of the RF stage. The noise figure stays in
+signoff/pending with its best figures; doc/failures/noise-figure.rst records the three
+attempts. The datasheet (doc/datasheet.rst) gives every figure by corner, doc/crossings.rst
+the range crossings and mismatch runs, and doc/design_review.rst the review cases.
 
 ## Commands
 
 ```
-make typical    # every bench at the typical corner
-make test       # the unit tests, then signoff run on each configuration in signoff/
+make typical    # every bench at the typical corner, core extracted; exits with make's
+                # "Error 1" because the nf row misses 9 dB, not because the set-up failed
+make test       # unit tests, layout and latch-up check, then signoff run on each configuration
 ```
 
-Also `make tables` (npn13G2 g_m, f_T and V_BE against current density, tables/), `make
-corners` (the specification rows over corners and mismatch) and `make sweep-rz` (the R_Z = R_P
-sweep recorded in doc/rz_sweep.rst).
+Both install the Python packages of requirements.txt first (`make setup`). Also:
+
+| command | does |
+|---|---|
+| `make layout` | draws rf_stage, quad and bias with layout/core.py into build/gds/, then runs layout/latchup.py on them |
+| `make pictures` | renders doc/layout_*.png from that GDS (layout/render.py) |
+| `make corners` | the specification rows over corners and mismatch |
+| `make crossings` | each block's shortest bench at the range crossings, and S11 under mismatch (recorded in doc/crossings.rst) |
+| `make tables` | npn13G2 g_m, f_T and V_BE against current density (tables/) |
+| `make sweep-rz` | the R_Z = R_P sweep recorded in doc/rz_sweep.rst |
 
 ## Sign-off
 
-The project needs the `signoff` command, installed on the machine, and ngspice 45 with the
-IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is a
-sign-off. `SIGNOFF OPEN` means that every failure stands in signoff/pending with its reason.
-CI (`.ci/run`) installs numpy and pytest and runs `make test`, which prints the open items of
-signoff/pending before the sign-off runs. On a clean clone with an empty HOME it took 10 min
-38 s of wall time on 8 cores (2026-12-23, verdict SIGNOFF OPEN with function_tt met), against
-an aim of 30 minutes. `make tables` also needs matplotlib.
+The project needs the `signoff` command, installed on the machine, ngspice 45, KLayout,
+Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of
+`SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure
+stands in signoff/pending with its reason.
+
+There are four configurations. signoff/klomixcore.toml (kind models) holds every locked row
+of the whole mixer with the core extracted, the own rows idd_off and quad_headroom, and two
+planted circuit faults. signoff/rf_stage.toml, quad.toml and bias.toml (kind analog) each
+judge one drawn block: zero DRC errors in the kit's deck, an LVS match, and one row on the
+extracted netlist. quad.toml also plants a layout fault (qm3 and qm4 collectors exchanged in
+the layout script), which its LVS must catch.
+
+Two rules of the specification are measured beside signoff's DRC. The wide-metal spacing is
+left to signoff's DRC, whose kit deck implements the specification's widths and runs
+(M1.e, M1.f and their Metal2 to TopMetal2 counterparts). Latch-up (LU.b) is not: the kit's
+rule takes any p+ Activ in PWell as a tie, the npn13G2's uncontacted ring included, and
+judges only MOS N+ areas as whole shapes. layout/latchup.py therefore checks that every part
+of every N+ Activ outside NWell, HBT collector contacts included, lies within 20 um of a
+contacted substrate tie (p+ Activ with Cont and Metal1). It runs in `make layout` and so in
+CI, and LU.b stays open in signoff/pending as a 'tool:' row.
+
+CI (`.ci/run`) installs requirements.txt and runs `make test`, which prints the open items of
+signoff/pending before the sign-off runs. CI_TIME_LINE
 
 ## Layout of the project
 
@@ -78,9 +117,10 @@ an aim of 30 minutes. `make tables` also needs matplotlib.
 |---|---|
 | spice/ | one hand-written subcircuit a file: rf_stage, quad, if_out, bias, lo_buffer, and the top klomixcore |
 | benches/ | ngspice testbenches, one per figure group |
-| klomix/ | the measurement code the benches call after ngspice (two-tone and single-tone spectra, V_CE, start-up settling, noise by block) |
-| tests/ | unit tests of klomix; tests/cases holds inputs written by the project, tests/faults the planted faults |
+| klomix/ | the measurement code the benches call after ngspice (two-tone and single-tone spectra, V_CE, start-up settling and off current, noise by block) |
+| layout/ | the core's layout script (core.py, kit.py and one file a block), the latch-up check and the picture renderer |
+| tests/ | unit tests of klomix and of the latch-up check; tests/cases holds inputs written by the project, tests/faults the planted faults |
 | tables/ | npn13G2 current-density tables and their generator |
-| sweeps/ | recorded design sweeps |
-| doc/ | datasheet, design review, failure notes |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| sweeps/ | recorded design sweeps and the crossing configuration |
+| doc/ | datasheet, design review, crossings, failure notes, layout pictures |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
