@@ -167,7 +167,7 @@ if_out and lo_buffer as schematics, unless a row names another run.
        other target depends) and by .ci/run. The README says beside ``make typical`` that
        its exit status is the missed nf row.
      - .ci/run on a clean clone with an empty HOME.
-     - See the README for the last run.
+     - Exit 0 in 17 min 35 s on 2026-12-24, the packages installed by the run itself.
    * - 15
      - spice/bias.spice called a 60 uA budget "the specification's"; the specification has
        no such limit.
