@@ -5,9 +5,10 @@ The plan was reviewed once before any circuit existed, by hand calculation from 
 model cards and Gilbert's paper, and fixed before the first block was drawn. A second reading
 of the plan and the specification added the start-up case at the end of the table. Every
 case is covered by a bench of the sign-off configuration or by a recorded run. The results
-are schematic simulations from ``signoff run signoff/klomixcore.toml --only spec`` at the five
-corners of the specification (tt, slow_cold, slow_hot, fast_cold, fast_hot), nominal devices
-unless a mismatch run is named.
+of cases 1 to 10 are schematic simulations of the first cut from ``signoff run
+signoff/klomixcore.toml --only spec`` on 2026-12-23 at the five corners of the specification
+(tt, slow_cold, slow_hot, fast_cold, fast_hot), nominal devices unless a mismatch run is
+named. The later review below gives the figures of the circuit as it now stands.
 
 .. list-table::
    :header-rows: 1

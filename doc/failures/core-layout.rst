@@ -45,3 +45,15 @@ layout/latchup.py counts the npn13G2's collector contact as N+ Activ outside NWe
 it is: it lies outside the cell's pSD. The first RF stage layout failed the rule in 12
 places, with ties only at the ends of groups. Ties now sit under every Q4 and on every
 Q2/Q3 boundary, 42 in all.
+
+Circuit faults no longer caught once the core was extracted
+-----------------------------------------------------------
+The planted faults quad_straight and startup_kick_open patched only spice/quad.spice and
+spice/bias.spice. With the quad and the bias cell given their layout keys, the whole-mixer
+configuration simulates them from the unchanged layout, so the slip never reached the
+simulation: under quad_straight, function_tt still read 9.06 dB at tt (``signoff run
+signoff/klomixcore.toml --only faults``, 2026-12-24). Each patch now makes the same slip in
+the schematic and in the layout script, and its build step redraws that block, so LVS still
+matches and the row sees the slip: function_tt then read -21.6 dB, and the start-up run
+rested at 0.24 mA against the live 5.2 mA with no figure printed. The layout-only form of
+the quad slip is the layout fault, which the quad's LVS catches.
