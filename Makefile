@@ -1,12 +1,14 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/klomixcore.toml
-BENCHES := s11 twotone p1db noise op startup stability
+BENCHES := s11 twotone p1db noise op startup stability model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := rf_stage quad bias
 CROSSINGS := slow_cold_3v6,fast_hot_2v7,rc_wcs_fast_hot,rc_wcs_fast_cold,rc_bcs_slow_hot,rc_bcs_slow_cold
 
-.PHONY: setup tables layout pictures typical corners crossings test unit sweep-rz
+MODEL := build/model/klomixcore.osdi
+
+.PHONY: setup tables layout pictures model area typical corners crossings test unit sweep-rz sweep-lo datasheet
 
 # python packages, installed once per change of the list
 setup: build/requirements.stamp
@@ -27,6 +29,18 @@ layout: setup
 pictures: layout
 	$(PYTHON) layout/render.py $(DRAWN)
 
+$(MODEL): model/klomixcore.va
+	@mkdir -p $(dir $@)
+	openvaf model/klomixcore.va -o $@
+
+# the model bench at every corner: parameters from the blocks, then model against transistors
+model: setup layout $(MODEL)
+	$(SIGNOFF) sim $(CONFIG) model --samples 0 -j 5
+
+# device footprints of every block, for the datasheet's area table
+area:
+	$(PYTHON) layout/estimate.py $(DRAWN) if_out lo_buffer
+
 typical: setup layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(words $(BENCHES))
 
@@ -41,7 +55,7 @@ crossings: setup layout
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-test: unit layout
+test: unit layout $(MODEL)
 	@echo "open items (signoff/pending):"
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending
 	@for config in $(CONFIGS); do \
@@ -51,3 +65,14 @@ test: unit layout
 
 sweep-rz:
 	$(PYTHON) sweeps/rz_sweep.py
+
+# lo-amplitude sweep of the drawn core with the model beside each point (doc/sweep_lo.rst)
+sweep-lo: setup layout
+	$(PYTHON) sweeps/sweep_lo.py
+
+build/sweep_lo/points.csv:
+	$(MAKE) sweep-lo
+
+# the datasheet's curves on the drawn core (doc/curve_*.png), after the lo sweep
+datasheet: setup layout build/sweep_lo/points.csv
+	$(PYTHON) sweeps/datasheet.py

@@ -62,8 +62,11 @@ def _check_record(record):
         raise ExtractionError(f"{where}: time does not increase at time point {row} ({time[row]:.9e} s)")
 
 
-def read_record(path, columns=RECORD_COLUMNS):
-    """Read a transient record written by ngspice's wrdata with wr_singlescale and wr_vecnames set."""
+def read_record(path, columns=RECORD_COLUMNS, scale="time"):
+    """Read a record written by ngspice's wrdata with wr_singlescale and wr_vecnames set.
+
+    scale names the first column: time for a transient, frequency for .ac or .noise.
+    """
     path = Path(path)
     try:
         text = path.read_text()
@@ -80,16 +83,16 @@ def read_record(path, columns=RECORD_COLUMNS):
 
     # header
     names = lines[0].split()
-    if not names or names[0] != "time":
+    if not names or names[0] != scale:
         raise ExtractionError(
-            f"{path}: line 1 must be a header starting with 'time' (wrdata with wr_vecnames), found {lines[0].strip()[:60]!r}")
+            f"{path}: line 1 must be a header starting with {scale!r} (wrdata with wr_vecnames), found {lines[0].strip()[:60]!r}")
     for name in names:
         if not _NAME.fullmatch(name):
             raise ExtractionError(f"{path}: line 1 has {name!r}, which is not a vector name")
     if len(set(names)) != len(names):
         raise ExtractionError(f"{path}: header repeats a column name (is wr_singlescale set?): {' '.join(names)}")
     if len(names) < 2:
-        raise ExtractionError(f"{path}: header names no vector besides time")
+        raise ExtractionError(f"{path}: header names no vector besides {scale}")
 
     # data rows
     rows = []

@@ -1,0 +1,57 @@
+klomixcore model: single-tone gain against input level
+.include corner.spice
+.include model.spice
+.param lo_pp = 0.4
+
+vcc vcc 0 {vdd}
+ven en 0 1.2
+nmix vcc 0 en rfin lop lon ifp ifn klomixcore_model
+
+* lo 800 MHz, lo_pp peak-to-peak per pin from 50 ohm through 2 pF
+vlop lo_p 0 pulse({-lo_pp/2} {lo_pp/2} 0 60p 60p 565p 1.25n)
+vlon lo_n 0 pulse({lo_pp/2} {-lo_pp/2} 0 60p 60p 565p 1.25n)
+rlop lo_p lop_c 50
+rlon lo_n lon_c 50
+xclop lop_c lop cap_cmim w=36.5u l=36.5u
+xclon lon_c lon cap_cmim w=36.5u l=36.5u
+
+* one 900 MHz tone behind the measurement's bias tee; its level is set per run below
+vtone tone 0 sin(0 0.02 900meg)
+rsrc tone drive 50
+cblock drive rfin 100p
+
+* if load
+rload ifp ifn 2k
+cload ifp ifn 2p
+
+.options reltol=1e-7 vntol=1e-10 abstol=1e-15
+
+.control
+pre_osdi klomixcore.osdi
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+* the levels of the transistors' p1db bench
+echo "" > model_p1db_levels.txt
+let index = 0
+while index < 13
+  let level = -14 + 2*index
+  if index = 0
+    let level = -30
+  end
+  let amplitude = sqrt(8*50*exp(ln(10)*(level - 30)/10))
+  alter @vtone[sin] = [ 0 $&amplitude 900meg ]
+  tran 2p 40.1n 30n 5p
+  let v_if = v(ifp) - v(ifn)
+  let v_rf = v(rfin)
+  let i_vcc = -i(vcc)
+  wrdata model_p1db_$&index v_if v_rf i_vcc
+  echo "model_p1db_$&index $&level" >> model_p1db_levels.txt
+  destroy all
+  setplot const
+  let index = index + 1
+end
+.endc
+.end

@@ -1,0 +1,42 @@
+Model bench: compression, tolerance and pole fit
+================================================
+
+Three faults were met while the model bench was written. Each run below is
+``signoff sim signoff/klomixcore.toml model --corner tt`` on the drawn core (rf_stage, quad
+and bias extracted), 2026-12-24, unless it says otherwise.
+
+Compression placed at the input
+-------------------------------
+The first model applied its cubic term to the RF input, ahead of the switch. It printed a
+model P1dB of +9.1 dBm at tt, against +0.9 dBm on the transistors. The amplifier-mode
+compression run at 100 MHz showed why: the gain stays within 0.01 dB up to -6 dBm and then
+clips at about 1 V of differential IF swing, so the compression belongs to the IF stage and
+not to the RF stage. In conversion the IF swing is 2/pi of the amplifier-mode swing at the
+same input, so a cubic fitted at the input compresses about 4 dB too early or, with this
+fit, far too late. The cubic now acts on the IF load voltage, referred from the fitted a1
+and a3 through the follower gain. Model P1dB reads -0.4 dBm and model IIP3 +9.3 dBm at tt,
+beside +0.9 and +10.1 dBm on the transistors.
+
+Numerical intermodulation in the model decks
+--------------------------------------------
+With ngspice's default reltol of 1e-3 the model's IIP3 at tt moved between +6.2 and
++9.3 dBm with the LO amplitude, although no term of the model depends on it that way. At
+-25 dBm a tone the model's IM3 lies near -66 dBc, under the error that the default tolerance
+leaves in a 200 ns transient. The model decks now run with reltol 1e-7 and vntol 1e-10;
+from 1e-6 to 1e-8 the IIP3 moves 0.1 dB, and a model transient still takes about 2 s.
+
+Pole fit on a fixed band
+------------------------
+The IF pole was first fitted from 10 to 300 MHz. Under the planted IF filter fault the pole
+falls to 32 MHz, and that band then reaches far past it, where the later poles bend the
+curve: the fit missed a point by 7.7 % and the bench refused it (run on a patched copy of
+the project). The fit now takes the points down to 3 dB below the gain at 1 MHz, which
+follows the pole wherever it lies. It misses no point by more than 0.4 % at the five
+corners and 0.06 % under the fault.
+
+Smaller slips
+-------------
+ngspice's ``ac lin 1`` gives scalars, which cannot be indexed (``h_small[0]`` was an error),
+and ``.param`` values are not vectors in a control block (``$&tone_hz``). The record reader
+took only transient files with a ``time`` column; it now takes the scale's name, so the
+.ac and .noise tables are read with the same checks.

@@ -31,26 +31,33 @@ the quad. The design holds its figures from -40 to 125 C and 2.7 to 3.6 V.
 
 ## Results
 
-Figures from `signoff run signoff/klomixcore.toml --only spec` (2026-12-24), five corners,
-nominal devices except the mismatch rows. rf_stage, quad and bias are simulated from their
-extracted layouts (capacitance only), if_out and lo_buffer from their schematics; signoff's
-own table calls such a mixed netlist "schematic". Worst and best over the corners.
+Transistor figures from `signoff run signoff/klomixcore.toml` (the CI run of 2026-12-24),
+five corners, nominal devices except the mismatch rows. rf_stage, quad and bias are
+simulated from their extracted layouts (capacitance only), if_out and lo_buffer from their
+schematics; signoff's own table calls such a mixed netlist "schematic". Model figures come
+from the Verilog-A model with the parameters that its bench measured on those transistors
+at each corner (same run, and `make model`). Worst and best over the corners.
 
-| figure | specification | worst | best | status |
-|---|---|---|---|---|
-| S11, 860 to 930 MHz | -10 dB or less | -13.5 dB (slow_hot) | -34.1 dB | met |
-| conversion gain, two tones | 3 to 10 dB, spread 3 dB or less | 7.91 to 9.51 dB | spread 1.61 dB | met |
-| IIP3, two tones of -25 dBm | +5 dBm or more (stretch +9) | +6.1 dBm (slow_hot) | +12.1 dBm | met, stretch missed at slow_hot and slow_cold |
-| IIP3, ten mismatch seeds at tt | +5 dBm or more | +9.1 dBm | +10.7 dBm | met |
-| input P1dB | -6 dBm or more | +0.3 dBm (slow_cold) | +2.3 dBm | met |
-| amplifier-mode NF, estimate | 9 dB or less (stretch 7.5) | 10.45 dB (slow_hot) | 8.49 dB | **missed** at tt (9.21), slow_hot, fast_hot |
-| highest HBT V_CE, 3.6 V, 125 C | 1.5 V or less | 1.388 V | 1.373 V | met |
-| supply current, tt, 3.0 V, 27 C | 6 mA or less | 5.25 mA | | met |
-| start-up settling | 5 us or less | 1.44 us | 0.80 us | met |
-| IF output impedance peaking | 1 dB or less | 0 dB | 0 dB | met |
-| model against transistors | 0.5 dB or less | | | not built |
-| off current, EN low (own row) | 10 uA or less | 2.43 uA | 0.07 uA | met |
-| lowest quad V_CE at -6 dBm (own row) | 0.3 V or more | 0.37 V | 0.62 V | met |
+| figure | specification | transistors, worst | transistors, best | model, worst to best | status |
+|---|---|---|---|---|---|
+| S11, 860 to 930 MHz | -10 dB or less | -13.5 dB (slow_hot) | -34.1 dB | -13.6 to -38.7 dB | met |
+| conversion gain, two tones | 3 to 10 dB, spread 3 dB or less | 7.91 to 9.51 dB | spread 1.61 dB | | met |
+| conversion gain, one tone at -30 dBm | 3 to 10 dB | 7.92 dB | 9.52 dB | 7.95 to 9.44 dB | met |
+| IIP3, two tones of -25 dBm | +5 dBm or more (stretch +9) | +6.1 dBm (slow_hot) | +12.1 dBm | +8.3 to +11.1 dBm | met, stretch missed at slow_hot and slow_cold |
+| IIP3, ten mismatch seeds at tt | +5 dBm or more | +9.1 dBm | +10.7 dBm | | met |
+| input P1dB | -6 dBm or more | +0.3 dBm (slow_cold) | +2.3 dBm | -1.4 to +1.5 dBm | met |
+| amplifier-mode NF, estimate | 9 dB or less (stretch 7.5) | 10.45 dB (slow_hot) | 8.49 dB | equal by construction | **missed** at tt (9.21), slow_hot, fast_hot |
+| highest HBT V_CE, 3.6 V, 125 C | 1.5 V or less | 1.388 V | 1.373 V | | met |
+| supply current, tt, 3.0 V, 27 C | 6 mA or less | 5.25 mA | | | met |
+| start-up settling | 5 us or less | 1.44 us | 0.80 us | | met |
+| IF output impedance peaking | 1 dB or less | 0 dB | 0 dB | | met |
+| model against transistors, one-tone gain | 0.5 dB or less | | | 0.08 dB (fast_cold) to 0.02 dB | met |
+| off current, EN low (own row) | 10 uA or less | 2.43 uA | 0.07 uA | | met |
+| lowest quad V_CE at -6 dBm (own row) | 0.3 V or more | 0.37 V | 0.62 V | | met |
+
+The model's noise source is taken from the transistors' amplifier-mode `.noise`, so its
+noise figure equals theirs. Its IIP3 does not follow the LO level as the transistors' does
+(doc/sweep_lo.rst).
 
 Each drawn block is also signed off alone, on its own extracted layout with the others as
 schematics (`signoff run signoff/BLOCK.toml`, 2026-12-24):
@@ -61,10 +68,13 @@ schematics (`signoff run signoff/BLOCK.toml`, 2026-12-24):
 | quad | conversion gain, 3 to 10 dB | 9.07 dB | 7.94 dB (slow_hot) | 9.53 dB (fast_cold) | 1115 um2 (30 x 37 um) |
 | bias | start-up, at most 5 us | 1.09 us | 1.43 us (slow_cold) | 0.79 us (fast_hot) | 6416 um2 (130 x 50 um) |
 
-The decoupling capacitors take about 27,600 um2 of the RF stage. The noise figure stays in
+The decoupling capacitors take about 27,600 um2 of the RF stage. if_out and lo_buffer are
+not drawn; the datasheet estimates them from their devices. The noise figure stays in
 signoff/pending with its best figures; doc/failures/noise-figure.rst records the three
-attempts. The datasheet (doc/datasheet.rst) gives every figure by corner, doc/crossings.rst
-the range crossings and mismatch runs, and doc/design_review.rst the review cases.
+attempts. The datasheet (doc/datasheet.rst) gives every figure by corner with its source,
+the model and its parameters, the curves and the area, doc/sweep_lo.rst the LO-amplitude
+sweep, doc/crossings.rst the range crossings and mismatch runs, and doc/design_review.rst
+the review cases.
 
 ## Commands
 
@@ -78,6 +88,10 @@ Both install the Python packages of requirements.txt first (`make setup`). Also:
 
 | command | does |
 |---|---|
+| `make model` | OpenVAF compiles model/klomixcore.va into build/model/, then the model bench compares the model with the transistors at the five corners |
+| `make sweep-lo` | IIP3 and conversion gain against LO amplitude at tt and slow_cold, transistors and model (recorded in doc/sweep_lo.rst, about 20 minutes) |
+| `make datasheet` | simulates and draws the datasheet's curves, doc/curve_*.png (sweeps/datasheet.py; runs make sweep-lo first if its result is missing) |
+| `make area` | device-footprint area of every block, for the datasheet's estimates of the undrawn ones |
 | `make layout` | draws rf_stage, quad and bias with layout/core.py into build/gds/, then runs layout/latchup.py on them |
 | `make pictures` | renders doc/layout_*.png from that GDS (layout/render.py) |
 | `make corners` | the specification rows over corners and mismatch |
@@ -93,8 +107,10 @@ Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of
 stands in signoff/pending with its reason.
 
 There are four configurations. signoff/klomixcore.toml (kind models) holds every locked row
-of the whole mixer with the core extracted, the own rows idd_off and quad_headroom, and two
-planted circuit faults. signoff/rf_stage.toml, quad.toml and bias.toml (kind analog) each
+of the whole mixer with the core extracted, the model bench, the own rows idd_off and
+quad_headroom, and three planted circuit faults: the quad's cross-coupling straightened, the
+bias cell's start-up kick left open, and the IF filter capacitor a decade too large, which
+also moves the model's measured pole and gain terms. signoff/rf_stage.toml, quad.toml and bias.toml (kind analog) each
 judge one drawn block: zero DRC errors in the kit's deck, an LVS match, and one row on the
 extracted netlist. quad.toml also plants a layout fault (qm3 and qm4 collectors exchanged in
 the layout script), which its LVS must catch.
@@ -119,11 +135,12 @@ model_gain open, and all three planted faults were caught.
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a file: rf_stage, quad, if_out, bias, lo_buffer, and the top klomixcore |
-| benches/ | ngspice testbenches, one per figure group |
-| klomix/ | the measurement code the benches call after ngspice (two-tone and single-tone spectra, V_CE, start-up settling and off current, noise by block) |
-| layout/ | the core's layout script (core.py, kit.py and one file a block), the latch-up check and the picture renderer |
+| model/ | the Verilog-A model, klomixcore.va |
+| benches/ | ngspice testbenches, one per figure group; benches/model holds the model bench's decks |
+| klomix/ | the measurement code the benches call after ngspice (two-tone and single-tone spectra, V_CE, start-up settling and off current, noise by block) and the model bench (model.py) |
+| layout/ | the core's layout script (core.py, kit.py and one file a block), the latch-up check, the picture renderer and the area estimate |
 | tests/ | unit tests of klomix and of the latch-up check; tests/cases holds inputs written by the project, tests/faults the planted faults |
 | tables/ | npn13G2 current-density tables and their generator |
-| sweeps/ | recorded design sweeps and the crossing configuration |
-| doc/ | datasheet, design review, crossings, failure notes, layout pictures |
+| sweeps/ | recorded design sweeps (R_Z, LO amplitude), the crossing configuration and the datasheet's curves |
+| doc/ | datasheet and its curves, design review, crossings, sweeps, failure notes, layout pictures |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
