@@ -515,6 +515,11 @@ temperature other than through the corner's parameters.
 Design figures
 --------------
 
+Transistors, core extracted, from the project's own printed figures of the same sign-off run
+(``signoff run signoff/klomixcore.toml``, 2026-12-24): iz_ua and lob_hold_v of the s11 bench,
+vce_peak_v and follower_min_ma of the twotone bench, quad_vce_min_v of the p1db bench and
+nf_900mhz_db of the noise bench.
+
 .. list-table::
    :header-rows: 1
 

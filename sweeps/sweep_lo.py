@@ -187,19 +187,25 @@ def run_seconds(folder):
 
 # transistor stage
 
-def stage_transistors():
-    configuration = write_configuration()
-    out = RUN / "transistors"
-    command = ["signoff", "sim", relative(configuration), *(bench_name(level) for level in LEVELS),
-               "--corner", ",".join(CORNERS), "--samples", "0", "-j", str(JOBS), "--out", relative(out)]
+def signoff_sim(command, out, log):
+    """Run one signoff sim into a fresh out folder; its output is echoed and kept in log."""
     print(" ".join(command), flush=True)
     shutil.rmtree(out, ignore_errors=True)
     started = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     wall = time.monotonic() - started
-    (RUN / "transistors.log").write_text(result.stdout + result.stderr)
+    log.write_text(result.stdout + result.stderr)
     print(result.stdout, end="")
     print(result.stderr, end="", file=sys.stderr)
+    return result, wall
+
+
+def stage_transistors():
+    configuration = write_configuration()
+    out = RUN / "transistors"
+    command = ["signoff", "sim", relative(configuration), *(bench_name(level) for level in LEVELS),
+               "--corner", ",".join(CORNERS), "--samples", "0", "-j", str(JOBS), "--out", relative(out)]
+    result, wall = signoff_sim(command, out, RUN / "transistors.log")
 
     points = transistor_points(out, result.stdout, result.returncode)
     write_json(TRANSISTORS, {"command": invocation(), "signoff": " ".join(command), "date": today(),
@@ -283,14 +289,7 @@ def model_parameters(out, stdout, returncode):
 def stage_model():
     out = RUN / "model"
     command = ["signoff", "sim", CONFIG, "model", "--corner", ",".join(CORNERS), "--out", relative(out)]
-    print(" ".join(command), flush=True)
-    shutil.rmtree(out, ignore_errors=True)
-    started = time.monotonic()
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    wall = time.monotonic() - started
-    (RUN / "model.log").write_text(result.stdout + result.stderr)
-    print(result.stdout, end="")
-    print(result.stderr, end="", file=sys.stderr)
+    result, wall = signoff_sim(command, out, RUN / "model.log")
     parameters = model_parameters(out, result.stdout, result.returncode)
 
     try:
