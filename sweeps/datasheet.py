@@ -323,6 +323,14 @@ def new_figure(title, note):
     return figure, axes
 
 
+def finish_plot(figure, axes, xlabel, ylabel, legend_location, png, columns=1):
+    axes.set_xlabel(xlabel, fontsize=8)
+    axes.set_ylabel(ylabel, fontsize=8)
+    axes.legend(fontsize=6, loc=legend_location, frameon=False, ncol=columns)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    save(figure, png)
+
+
 def save(figure, png):
     figure.savefig(png, dpi=DPI)
     plt.close(figure)
@@ -398,11 +406,7 @@ def plot_intercept(result, png):
               bbox={"facecolor": "white", "edgecolor": "0.8", "linewidth": 0.5})
     axes.set_ylim(min(point["im3_dbm"] for point in points) - 10, oip3 + 10)
     axes.set_xlim(span[0], span[1])
-    axes.set_xlabel("available input power per tone (dBm)", fontsize=8)
-    axes.set_ylabel("IF output (dBm into 2 kohm)", fontsize=8)
-    axes.legend(fontsize=6, loc="upper left", frameon=False)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    save(figure, png)
+    finish_plot(figure, axes, "available input power per tone (dBm)", "IF output (dBm into 2 kohm)", "upper left", png)
 
 
 def plot_s11(result, row, png):
@@ -415,11 +419,7 @@ def plot_s11(result, row, png):
         axes.plot(np.array(data["frequency_hz"]) / 1e6, data["s11_db"], linewidth=1,
                   label=f"{corner} (worst in band {data['worst_in_band_db']:.1f} dB)")
     axes.set_xlim(S11_SPAN_HZ[0] / 1e6, S11_SPAN_HZ[1] / 1e6)
-    axes.set_xlabel("frequency (MHz)", fontsize=8)
-    axes.set_ylabel("S11 (dB)", fontsize=8)
-    axes.legend(fontsize=6, loc="lower right", frameon=False)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    save(figure, png)
+    finish_plot(figure, axes, "frequency (MHz)", "S11 (dB)", "lower right", png)
 
 
 def plot_noise(result, row, png):
@@ -435,11 +435,7 @@ def plot_noise(result, row, png):
     axes.set_xscale("log")
     axes.set_xticks([20, 50, 100, 200, 500, 1000], ["20", "50", "100", "200", "500", "1000"])
     axes.set_xlim(NOISE_SPAN_HZ[0] / 1e6, NOISE_SPAN_HZ[1] / 1e6)
-    axes.set_xlabel("frequency (MHz)", fontsize=8)
-    axes.set_ylabel("noise figure, estimate (dB)", fontsize=8)
-    axes.legend(fontsize=6, loc="upper left", frameon=False)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    save(figure, png)
+    finish_plot(figure, axes, "frequency (MHz)", "noise figure, estimate (dB)", "upper left", png)
 
 
 def plot_lo_amplitude(points, row, source, png):
@@ -467,11 +463,7 @@ def plot_lo_amplitude(points, row, source, png):
         notes.append("x, +: transistor or model point failed\n(notes in curves.json)")
     axes.text(0.98, 0.04, "\n".join(notes), transform=axes.transAxes, ha="right", va="bottom", fontsize=6,
               color="0.3")
-    axes.set_xlabel("LO amplitude (V peak-to-peak a pin)", fontsize=8)
-    axes.set_ylabel("IIP3 (dBm)", fontsize=8)
-    axes.legend(fontsize=6, loc="upper left", frameon=False, ncol=2)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    save(figure, png)
+    finish_plot(figure, axes, "LO amplitude (V peak-to-peak a pin)", "IIP3 (dBm)", "upper left", png, columns=2)
 
 
 def plot_layout(png):
