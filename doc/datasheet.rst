@@ -368,13 +368,15 @@ quad                         i_IF = i_RF tanh(v_LO / vsw)
 IF load                      v_L = i_IF rl / (1 + s rl C_L), C_L = 1 / (2 pi rl pole)
 IF stage                     v_IF = follower_gain (v_L + k3 v_L^3), v_L held at its turning point
 outputs                      IFP, IFN = vocm +- v_IF / 2 through 1 ohm
-supply                       I(VCC) = idd; every term is scaled by tanh((V(EN) - 0.6 V) / 50 mV)
+supply                       I(VCC) = idd
+enable                       i_RF, the outputs and I(VCC) are scaled by
+                             (1 + tanh((V(EN) - 0.6 V) / 50 mV)) / 2
 ============================ =====================================================================
 
 Every parameter is measured on the transistors at the corner in use, by the decks of
 benches/model/, before the model is run. None is taken from the conversion gain that the
-model is compared with. The EN threshold and width are fixed values of the model and are
-not measured.
+model is compared with. The EN threshold and width and the 1 ohm output resistance are fixed
+values of the model and are not measured.
 
 ============================ =====================================================================
 parameter                    simulation
@@ -502,8 +504,8 @@ Parameters by corner (``make model``, 2026-12-24, extracted core):
      - 0.91
      - 1.46
 
-vsw lies 22 to 34 % above 2 V_T (40, 52 and 69 mV at -40, 27 and 125 C), because the
-quad's base and emitter resistances soften its steering. The LO buffer's small-signal gain
+vsw lies 22 to 34 % above 2 V_T (40, 52 and 69 mV at -40, 27 and 125 C), the width of an
+ideal pair; the difference was not traced to its parts. The LO buffer's small-signal gain
 from the pins to the quad bases is 2.5 to 3.2 at 800 MHz, and it limits at lo_amplitude,
 4.3 to 5.0 times vsw, so the switch is hard at every corner.
 
@@ -517,8 +519,8 @@ Design figures
 
 Transistors, core extracted, from the project's own printed figures of the same sign-off run
 (``signoff run signoff/klomixcore.toml``, 2026-12-24): iz_ua and lob_hold_v of the s11 bench,
-vce_peak_v and follower_min_ma of the twotone bench, quad_vce_min_v of the p1db bench and
-nf_900mhz_db of the noise bench.
+vce_peak_v and follower_min_ma of the twotone bench, quad_vce_min_v and rf_vce_min_v of the
+p1db bench, nf_900mhz_db of the noise bench and vce_max_cold_v of the op bench.
 
 .. list-table::
    :header-rows: 1

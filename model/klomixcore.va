@@ -1,5 +1,6 @@
 // klomixcore behavioural model: tee-padded micromixer, quad and IF stage as equations.
-// Every parameter is measured on the transistors at the corner in use (klomix/model.py).
+// Every parameter but the enable's and rout is measured on the transistors at the corner in
+// use (klomix/model.py).
 
 `include "constants.vams"
 `include "disciplines.vams"

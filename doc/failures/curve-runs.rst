@@ -17,4 +17,5 @@ The first run of sweeps/sweep_lo.py read the figures of ``signoff sim``'s summar
 they were separated by spaces. signoff separates them with a comma and a space, so no point's
 gain or IIP3 was found, and all 14 transistor points were written down as failed although
 every simulation had ended well. The parser now reads the comma-separated list. The rerun gave every
-point, and the 0.4 V point at tt matches the twotone bench exactly (9.053 dB, +10.10 dBm).
+point, and the 0.4 V point at tt, on the extracted core, matches the twotone bench of the
+sign-off run exactly (9.053 dB, +10.10 dBm).

@@ -7,15 +7,17 @@ and bias extracted), 2026-12-24, unless it says otherwise.
 
 Compression placed at the input
 -------------------------------
-The first model applied its cubic term to the RF input, ahead of the switch. It printed a
-model P1dB of +9.1 dBm at tt, against +0.9 dBm on the transistors. The amplifier-mode
-compression run at 100 MHz showed why: the gain stays within 0.01 dB up to -6 dBm and then
-clips at about 1 V of differential IF swing, so the compression belongs to the IF stage and
-not to the RF stage. In conversion the IF swing is 2/pi of the amplifier-mode swing at the
-same input, so a cubic fitted at the input compresses about 4 dB too early or, with this
-fit, far too late. The cubic now acts on the IF load voltage, referred from the fitted a1
-and a3 through the follower gain. Model P1dB reads -0.4 dBm and model IIP3 +9.3 dBm at tt,
-beside +0.9 and +10.1 dBm on the transistors.
+The first model applied its cubic term to the RF input, ahead of the switch, while the bench
+already referred the fitted coefficient to the IF load voltage (k3 = a3 g^2 / a1^3, about
+-0.17 /V^2 at tt). The two did not belong together, and the model printed a P1dB of
++9.1 dBm at tt against +0.9 dBm on the transistors. The amplifier-mode compression run at
+100 MHz showed where the compression really is: the gain stays within 0.01 dB up to -6 dBm
+and then clips at about 1 V of differential IF swing, so it belongs to the IF stage. An input
+cubic with the coefficient referred to the input would not serve either: in conversion the IF
+swing is 2/pi of the amplifier-mode swing at the same input, so it would compress about
+20 log(pi/2) = 3.9 dB too early (estimated, not run). The cubic now acts on the IF load
+voltage, with the coefficient referred to it. Model P1dB reads -0.35 dBm and model IIP3
++9.3 dBm at tt, beside +0.93 and +10.1 dBm on the transistors.
 
 Numerical intermodulation in the model decks
 --------------------------------------------
@@ -31,8 +33,8 @@ The IF pole was first fitted from 10 to 300 MHz. Under the planted IF filter fau
 falls to 32 MHz, and that band then reaches far past it, where the later poles bend the
 curve: the fit missed a point by 7.7 % and the bench refused it (run on a patched copy of
 the project). The fit now takes the points down to 3 dB below the gain at 1 MHz, which
-follows the pole wherever it lies. It misses no point by more than 0.4 % at the five
-corners and 0.06 % under the fault.
+follows the pole wherever it lies. In the CI run it misses no point by more than 0.74 %
+(fast_cold), and on the patched copy by 0.09 %, against the 3 % at which the fit is refused.
 
 Smaller slips
 -------------

@@ -60,7 +60,7 @@ noise figure equals theirs. Its IIP3 does not follow the LO level as the transis
 (doc/sweep_lo.rst).
 
 Each drawn block is also signed off alone, on its own extracted layout with the others as
-schematics (`signoff run signoff/BLOCK.toml`, 2026-12-24):
+schematics (`signoff run signoff/BLOCK.toml` in the same CI run, 2026-12-24):
 
 | block | row | tt | second corner | third corner | area (LVS) |
 |---|---|---|---|---|---|
