@@ -18,16 +18,12 @@ cblock drive rfin 10n
 rload ifp ifn 2k
 cload ifp ifn 2p
 
-btemp kelvin 0 v=temper+273.15
-
 .control
 pre_osdi klomixcore.osdi
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-op
-let kelvin = v(kelvin)
 ac dec 20 1meg 1g
 let h_mag = mag((v(ifp) - v(ifn))/v(rfin))
 let zin = v(rfin)/(-i(vsrc))
