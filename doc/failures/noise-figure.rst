@@ -16,20 +16,20 @@ internal source is hotter than the 290 K reference, which adds about 1 dB.
 
 Attempts
 --------
-1. R_Z = R_P swept over 12, 16 and 20 ohm with I_Z reset for 50 ohm (doc/rz_sweep.rst,
-   run on the final IF stage). 12 ohm lowers the noise figure by 1.0 dB at tt and fast_hot
-   but drops IIP3 from +10.2 to -0.7 dBm at tt, and 16 ohm leaves +4.5 dBm, because the quad
-   and followers then carry a larger share of I_Z as signal. Only 20 ohm holds the
-   intercept, so it is kept.
-2. R_L raised from 200 to 270 ohm and the followers given four units instead of two, which
-   took 0.7 dB off at tt (9.86 to 9.15 dB). R_L then came back to 255 ohm, because 270 ohm
-   put the gain at 9.97 dB at fast_cold, against the 10 dB ceiling.
-3. The mirror legs (Q2, Q3 and QZ2) degenerated harder than Q1's, R_M = 40 and 60 ohm, with
-   R_Z trimmed back to 50 ohm. The noise figure fell by 0.55 and 0.97 dB at tt, but the
-   RF stage lost its class-AB symmetry and IIP3 fell to +5.2 and +2.2 dBm at tt, so the
-   change was not kept.
+Each attempt has its own record with what changed, its figures and the run:
+
+1. doc/failures/nf-attempt-1.rst: R_Z = R_P swept over 12, 16 and 20 ohm with I_Z reset for
+   50 ohm. 12 ohm takes 1.0 dB off but drops IIP3 from +10.2 to -0.7 dBm at tt; only 20 ohm
+   holds the intercept, so it is kept.
+2. doc/failures/nf-attempt-2.rst: R_L raised from 200 to 270 ohm and four follower units
+   instead of two, 9.86 to 9.15 dB at tt; R_L came back to 255 ohm for the 10 dB gain
+   ceiling at fast_cold.
+3. doc/failures/nf-attempt-3.rst: the mirror legs degenerated harder, R_M = 40 and 60 ohm;
+   0.55 and 0.97 dB off at tt, but IIP3 fell to +5.2 and +2.2 dBm, so it was not kept.
 
 Result
 ------
-The row stays in the pending list with its best figure. The figures are from the noise and
-twotone benches at tt, schematic, no mismatch.
+The row stays in the pending list with its best figure. The attempts' figures are from the
+schematic with nominal devices; each record names its benches and corners. With the core
+extracted, the CI run reads 9.21 dB at tt, 10.45 dB at slow_hot and 10.17 dB at fast_hot
+(best 8.49 dB at fast_cold).
