@@ -71,10 +71,11 @@ schematics (`signoff run signoff/BLOCK.toml` in the same CI run, 2026-12-24):
 The decoupling capacitors take about 27,600 um2 of the RF stage. if_out and lo_buffer are
 not drawn; the datasheet estimates them from their devices. The noise figure stays in
 signoff/pending with its best figures; doc/failures/noise-figure.rst gives its cause, and
-doc/failures/nf-attempt-1.rst to nf-attempt-3.rst record the three attempts, one a file. The datasheet (doc/datasheet.rst) gives every figure by corner with its source,
-the model and its parameters, the curves and the area, doc/sweep_lo.rst the LO-amplitude
-sweep, doc/crossings.rst the range crossings and mismatch runs, and doc/design_review.rst
-the review cases.
+doc/failures/nf-attempt-1.rst to nf-attempt-3.rst record the three attempts, one a file.
+The datasheet (doc/datasheet.rst) gives every figure by corner with its source, the model
+and its parameters, the curves and the area, doc/sweep_lo.rst the LO-amplitude sweep,
+doc/crossings.rst the range crossings and mismatch runs, and doc/design_review.rst the
+review cases.
 
 ## Commands
 
