@@ -1,4 +1,9 @@
 klomixcore if follower stability, amplifier mode
+.include $ROOT/spice/rf_stage.spice
+.include $ROOT/spice/quad.spice
+.include $ROOT/spice/if_out.spice
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/lo_buffer.spice
 .include $ROOT/spice/klomixcore.spice
 
 vcc vcc 0 {vdd}

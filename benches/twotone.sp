@@ -2,15 +2,16 @@ klomixcore two-tone intercept, gain and supply current
 .include $ROOT/spice/klomixcore.spice
 
 .param tone_dbm=-25
+.param cload=2p
 .param tone_amplitude={sqrt(8*50*pow(10, (tone_dbm - 30)/10))}
 
 vcc vcc 0 {vdd}
 ven en 0 1.2
 xdut vcc 0 en rfin lop lon ifp ifn klomixcore
 
-* lo 800 MHz, 0.4 V peak-to-peak per pin from 50 ohm through 2 pF
-vlop lo_p 0 pulse(-0.2 0.2 0 60p 60p 565p 1.25n)
-vlon lo_n 0 pulse(0.2 -0.2 0 60p 60p 565p 1.25n)
+* lo 800 MHz, 0.4 V peak-to-peak per pin from 50 ohm through 2 pF, from its mean
+vlop lo_p 0 pulse(-0.2 0.2 -30p 60p 60p 565p 1.25n)
+vlon lo_n 0 pulse(0.2 -0.2 -30p 60p 60p 565p 1.25n)
 rlop lo_p lop_c 50
 rlon lo_n lon_c 50
 xclop lop_c lop cap_cmim w=36.5u l=36.5u
@@ -22,9 +23,9 @@ vtone2 tone2 tone1 sin(0 {tone_amplitude} 905meg)
 rsrc tone2 drive 50
 cblock drive rfin 100p
 
-* if load
+* if load, 2 pF unless a row sets another
 rload ifp ifn 2k
-cload ifp ifn 2p
+cload ifp ifn {cload}
 
 .options method=gear reltol=1e-4
 
@@ -33,7 +34,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(ifp) v(ifn) v(rfin) i(vcc) v(vcc)
+save v(ifp) v(ifn) v(rfin) v(tone2) i(vcc) v(vcc)
 + v(xdut.iop) v(xdut.ion) v(xdut.cp) v(xdut.cn) v(xdut.ibrf)
 + v(xdut.xrf.n) v(xdut.xrf.e1a) v(xdut.xrf.e2a) v(xdut.xrf.c3) v(xdut.xrf.e3a) v(xdut.xrf.ez1) v(xdut.xrf.b) v(xdut.xrf.ez2)
 + @q.xdut.xif.xqfpa.qnpn13g2[ic] @q.xdut.xif.xqfpb.qnpn13g2[ic] @q.xdut.xif.xqfpc.qnpn13g2[ic] @q.xdut.xif.xqfpd.qnpn13g2[ic]
@@ -45,7 +46,16 @@ tran 2p 231n 30n 5p
 let v_if = v(ifp) - v(ifn)
 let v_rf = v(rfin)
 let i_vcc = -i(vcc)
-wrdata twotone.dat v_if v_rf i_vcc
+let v_core = v(xdut.cp) - v(xdut.cn)
+let v_src = v(tone2)
+wrdata twotone.dat v_if v_rf i_vcc v_core v_src
+
+* highest v_bc of q1 and q4, on the base line, over the record
+let vbc_rf = v(xdut.ibrf) - v(xdut.iop)
+let other = v(xdut.ibrf) - v(xdut.ion)
+let vbc_rf = (vbc_rf + other + abs(vbc_rf - other))/2
+let rf_vbc_max_v = vecmax(vbc_rf)
+echo "rf_vbc_max_v = $&rf_vbc_max_v"
 
 * highest v_ce of one unit of each device group over the record
 let vce_rf = v(xdut.iop) - v(xdut.xrf.e1a)

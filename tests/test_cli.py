@@ -6,8 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from klomix.twotone import measure
-from synthetic import single_tone, two_tone, write_wrdata
+from klomix import Record
+from klomix.twotone import measure, measure_core
+from synthetic import held_two_tone, single_tone, two_tone, write_wrdata
+from test_noise import EXTRACTED, summary
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"([a-z0-9_]+) = (-?\d+\.\d+)")
@@ -38,7 +40,10 @@ def test_twotone_prints_figures(tmp_path):
     result = run("klomix.twotone", tmp_path)
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
-    expected = measure(record)
+    expected = {**measure(record), **measure_core(record)}
+    assert list(printed) == [
+        "gain_db", "iip3_dbm", "idd_ma", "p_if100_dbv", "p_if105_dbv", "p_if95_dbv", "p_if110_dbv",
+        "p_rf900_dbv", "p_rf905_dbv", "p_src900_dbm", "p_src905_dbm", "gain_core_db", "iip3_core_dbm"]
     assert list(printed) == list(expected)
     # the file holds nine digits, which moves the IM3 lines slightly
     for name, value in expected.items():
@@ -64,6 +69,24 @@ def test_twotone_truncated_record(tmp_path):
     result = run("klomix.twotone", tmp_path)
     assert result.returncode == 1
     assert "shorter than one" in result.stderr
+    assert "=" not in result.stdout
+
+
+def test_twotone_without_core_column(tmp_path):
+    record = two_tone()
+    columns = {name: values for name, values in record.columns.items() if name != "v_core"}
+    write_wrdata(tmp_path / "twotone.dat", Record(record.time, columns, record.source))
+    result = run("klomix.twotone", tmp_path)
+    assert result.returncode == 1
+    assert "missing column v_core" in result.stderr
+    assert "=" not in result.stdout
+
+
+def test_twotone_refusal_prints_nothing(tmp_path):
+    write_wrdata(tmp_path / "twotone.dat", two_tone(core_floor_db=5.0))
+    result = run("klomix.twotone", tmp_path)
+    assert result.returncode == 1
+    assert "v_core IM3 line at 95 MHz" in result.stderr
     assert "=" not in result.stdout
 
 
@@ -138,3 +161,53 @@ def test_conversion_without_record_fails(tmp_path):
     result = run("klomix.conversion", tmp_path)
     assert result.returncode == 1
     assert "conversion.dat: no such file" in result.stderr
+
+
+def write_noise(folder, cells=EXTRACTED):
+    parts = summary(rz=1.0e-6, resistor="x5")
+    (folder / "noise_parts.txt").write_text("".join(f"{name} = {value:.6e}\n" for name, value in parts))
+    if cells is not None:
+        (folder / "cells.spice").write_text(cells)
+
+
+def test_noise_finds_extracted_resistor(tmp_path):
+    write_noise(tmp_path)
+    result = run("klomix.noise", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["noise_rz_pct"] == pytest.approx(100 / 14, abs=1e-3)
+    assert printed["noise_rf_pct"] == pytest.approx(900 / 14, abs=1e-3)
+
+
+def test_noise_without_cells_fails(tmp_path):
+    write_noise(tmp_path, cells=None)
+    result = run("klomix.noise", tmp_path)
+    assert result.returncode == 1
+    assert "cells.spice: no such file" in result.stderr
+    assert "=" not in result.stdout
+
+
+def test_twotone_held_prints_figures(tmp_path):
+    write_wrdata(tmp_path / "held.dat", held_two_tone(gain_db=3.0, iip3_dbm=15.0))
+    result = run_held(tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["gain_held_db"] == pytest.approx(3.0, abs=0.02)
+    assert found["iip3_held_dbm"] == pytest.approx(15.0, abs=0.05)
+
+
+def test_twotone_unknown_argument(tmp_path):
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    env["PYTHONPATH"] = str(ROOT)
+    result = subprocess.run([sys.executable, "-m", "klomix.twotone", "hold"], cwd=tmp_path, env=env,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 2
+    assert "unknown arguments hold" in result.stderr
+
+
+def run_held(folder):
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    env["PYTHONPATH"] = str(ROOT)
+    env["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", "klomix.twotone", "held"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)

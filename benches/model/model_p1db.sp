@@ -7,9 +7,9 @@ vcc vcc 0 {vdd}
 ven en 0 1.2
 nmix vcc 0 en rfin lop lon ifp ifn klomixcore_model
 
-* lo 800 MHz, lo_pp peak-to-peak per pin from 50 ohm through 2 pF
-vlop lo_p 0 pulse({-lo_pp/2} {lo_pp/2} 0 60p 60p 565p 1.25n)
-vlon lo_n 0 pulse({lo_pp/2} {-lo_pp/2} 0 60p 60p 565p 1.25n)
+* lo 800 MHz, lo_pp peak-to-peak per pin from 50 ohm through 2 pF, from its mean
+vlop lo_p 0 pulse({-lo_pp/2} {lo_pp/2} -30p 60p 60p 565p 1.25n)
+vlon lo_n 0 pulse({lo_pp/2} {-lo_pp/2} -30p 60p 60p 565p 1.25n)
 rlop lo_p lop_c 50
 rlon lo_n lon_c 50
 xclop lop_c lop cap_cmim w=36.5u l=36.5u

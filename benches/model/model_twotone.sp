@@ -9,9 +9,9 @@ vcc vcc 0 {vdd}
 ven en 0 1.2
 nmix vcc 0 en rfin lop lon ifp ifn klomixcore_model
 
-* lo 800 MHz, lo_pp peak-to-peak per pin from 50 ohm through 2 pF
-vlop lo_p 0 pulse({-lo_pp/2} {lo_pp/2} 0 60p 60p 565p 1.25n)
-vlon lo_n 0 pulse({lo_pp/2} {-lo_pp/2} 0 60p 60p 565p 1.25n)
+* lo 800 MHz, lo_pp peak-to-peak per pin from 50 ohm through 2 pF, from its mean
+vlop lo_p 0 pulse({-lo_pp/2} {lo_pp/2} -30p 60p 60p 565p 1.25n)
+vlon lo_n 0 pulse({lo_pp/2} {-lo_pp/2} -30p 60p 60p 565p 1.25n)
 rlop lo_p lop_c 50
 rlon lo_n lon_c 50
 xclop lop_c lop cap_cmim w=36.5u l=36.5u
@@ -41,6 +41,7 @@ tran 2p 231n 30n 5p
 let v_if = v(ifp) - v(ifn)
 let v_rf = v(rfin)
 let i_vcc = -i(vcc)
-wrdata model_twotone.dat v_if v_rf i_vcc
+let v_src = v(tone2)
+wrdata model_twotone.dat v_if v_rf i_vcc v_src
 .endc
 .end

@@ -9,9 +9,9 @@ vcc vcc 0 {vdd}
 ven en 0 1.2
 xdut vcc 0 en rfin lop lon ifp ifn klomixcore
 
-* lo 800 MHz, 0.4 V peak-to-peak per pin from 50 ohm through 2 pF
-vlop lo_p 0 pulse(-0.2 0.2 0 60p 60p 565p 1.25n)
-vlon lo_n 0 pulse(0.2 -0.2 0 60p 60p 565p 1.25n)
+* lo 800 MHz, 0.4 V peak-to-peak per pin from 50 ohm through 2 pF, from its mean
+vlop lo_p 0 pulse(-0.2 0.2 -30p 60p 60p 565p 1.25n)
+vlon lo_n 0 pulse(0.2 -0.2 -30p 60p 60p 565p 1.25n)
 rlop lo_p lop_c 50
 rlon lo_n lon_c 50
 xclop lop_c lop cap_cmim w=36.5u l=36.5u
@@ -34,14 +34,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(ifp) v(ifn) v(rfin) i(vcc)
+save v(ifp) v(ifn) v(rfin) i(vcc) v(tone2)
 
 * 30 ns to settle, then one 200 ns period and a little more
 tran 2p 231n 30n 5p
 let v_if = v(ifp) - v(ifn)
 let v_rf = v(rfin)
 let i_vcc = -i(vcc)
-wrdata twotone.dat v_if v_rf i_vcc
+let v_src = v(tone2)
+wrdata twotone.dat v_if v_rf i_vcc v_src
 let idd_ma = 1e3*mean(i_vcc)
 echo "idd_ma = $&idd_ma"
 .endc
