@@ -8,7 +8,7 @@ CROSSINGS := slow_cold_3v6,fast_hot_2v7,rc_wcs_fast_hot,rc_wcs_fast_cold,rc_bcs_
 
 MODEL := build/model/klomixcore.osdi
 
-.PHONY: setup tables layout pictures model area typical corners crossings test unit sweep-rz sweep-lo datasheet
+.PHONY: setup tables layout pictures model area typical corners crossings test unit sweep-rz sweep-lo datasheet linearity
 
 # python packages, installed once per change of the list
 setup: build/requirements.stamp
@@ -51,6 +51,20 @@ corners: setup layout
 crossings: setup layout
 	$(SIGNOFF) sim sweeps/crossings.toml s11 conversion stability startup op --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
 	$(SIGNOFF) sim sweeps/crossings.toml s11 --corner tt --samples 10 -j 8 --out build/crossings_mismatch
+
+# the runs behind doc/linearity.rst, repeated on the mixer as it stands (not run in ci)
+LINEARITY := $(SIGNOFF) sim sweeps/linearity.toml
+linearity: setup layout
+	$(LINEARITY) twotone --corner tt,slow_hot,fast_cold --at cload=1p,2p,4p --samples 0 -j 8 --out build/linearity/load
+	$(LINEARITY) held_twotone --corner tt,slow_hot --samples 0 -j 8 --out build/linearity/held
+	$(LINEARITY) forced_lo --corner tt --at lo_cm=2.2,2.34,2.45,2.55 --samples 0 -j 8 --out build/linearity/cm_tt
+	$(LINEARITY) forced_lo --corner slow_hot --at lo_cm=1.76,1.86,1.96,2.06 --at lo_swing=0.2 --samples 0 -j 8 --out build/linearity/cm_slow_hot
+	$(LINEARITY) forced_lo --corner tt --at lo_swing=0.075,0.1,0.125,0.153,0.25 --samples 0 -j 8 --out build/linearity/swing_tt
+	$(LINEARITY) forced_lo --corner slow_hot --at lo_swing=0.1,0.15,0.2 --at lo_cm=1.86 --samples 0 -j 8 --out build/linearity/swing_slow_hot
+	$(LINEARITY) forced_lo --corner tt --at lo_ohm=0.001,50,150,300 --samples 0 -j 8 --out build/linearity/source_tt
+	$(LINEARITY) held_twotone --corner slow_hot --at vdd=2.7,2.5,2.4,2.35,2.3,2.25,2.2 --samples 0 -j 8 --out build/linearity/onset_slow_hot
+	$(LINEARITY) held_twotone --corner tt --at vdd=3.0,2.6,2.4,2.3,2.2,2.1 --samples 0 -j 8 --out build/linearity/onset_tt
+	$(LINEARITY) held_twotone --corner slow_cold --at vdd=2.7,2.5,2.4,2.3,2.25,2.2 --samples 0 -j 8 --out build/linearity/onset_slow_cold
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

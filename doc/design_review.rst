@@ -178,3 +178,130 @@ if_out and lo_buffer as schematics, unless a row names another run.
        near 280 MHz once the common-mode capacitors are counted.
      - Reading, once, on 2026-12-24.
      - Three comments changed, no circuit change.
+
+Review of the drawn core
+------------------------
+
+These cases are the faults found in the drawn core's intercept and its measurements, and
+four cases of the plan's second-phase review, with what covers each. Results are from ``signoff run
+signoff/klomixcore.toml`` (CI, 2026-12-24) with rf_stage, quad and bias extracted, unless a
+row names another run. The runs that located the IM3 source are in doc/linearity.rst. Cases
+24 to 27 belong to the noise-cancelling work, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 22 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 16
+     - IIP3 at the quad collectors was +6.5 dBm at tt at every load. At the IF pins it read
+       +10.1 dBm with 2 pF only because the followers' IM3 cancelled part of the core's:
+       +7.3 dBm with 1 pF, +6.9 dBm with 4 pF, and +3.5 dBm with 4 pF at fast_cold.
+     - Row met for a fragile reason; a different load or layout misses it.
+     - The quad's switching was found to set the intercept (held stage +15.3 dBm). The LO
+       swing was halved to +-90 mV a side from 173 ohm, and the IF pole lowered to 190 MHz
+       for the followers.
+     - twotone prints iip3_core_dbm; own rows iip3_load_1pf and iip3_load_4pf at every
+       corner; stretch row iip3_core (+10 dBm target).
+     - CP-CN +10.79 dBm at tt, +11.80 fast_hot, +13.36 fast_cold; target missed at slow_hot
+       (+8.24) and slow_cold (+8.97), open in signoff/pending. IF pins at least +9.33 dBm
+       with 2 pF (stretch met everywhere), +9.05 with 1 pF and +6.10 with 4 pF
+       (fast_cold).
+   * - 17
+     - Q1 and Q4 sat at V_BC = -0.10 V and went 32 mV forward on the LO-crossing dips, and
+       the plan's 0 V target cannot hold at 2.7 V and -40 C (the plan's second-phase case 12).
+     - Margin; the plan's target unreachable as written.
+     - V_LOCM was found not to move the intercept (0.3 dB over 0.3 V of V_BC). The limit is
+       the V_BC at which the held stage's IM3 rises 1 dB, 0.48 V at slow_hot, rounded down
+       to 0.45 V.
+     - Own row rf_headroom (twotone.rf_vbc_max_v at most 0.45 V, every corner); the
+       held_twotone supply sweeps of sweeps/linearity.toml.
+     - Met: highest V_BC +0.34 V (slow_cold), +0.22 V (slow_hot), +0.02 V (tt),
+       -0.42 V (fast_cold), -0.51 V (fast_hot).
+   * - 18
+     - The two-tone extractor assumed -25 dBm and never checked it: a record at -30 dBm with
+       an IIP3 of +6 dBm read +11.0, and a record without the 905 MHz tone was accepted.
+     - A wrong intercept printed as met.
+     - The record carries the source EMF (v_src). Both tones must be within 0.5 dB of each
+       other and of the intended level, and the intercept uses the measured level. IM3
+       lines less than 10 dB over the median of the other bins are refused.
+     - tests/test_twotone.py: -30 dBm refused and read right when intended, tone missing,
+       tones 1 dB apart, IM3 5 and 9.5 dB over the floor.
+     - Passing. The bench records keep their IM3 lines 25 dB or more over the floor.
+   * - 19
+     - The swapped-order test only swapped phases, because the synthetic record sorted the
+       tones.
+     - A weaker-first record was never tested.
+     - The synthetic record keeps the tones' order and levels, and the test swaps their
+       amplitudes, so the weaker one comes first.
+     - tests/test_twotone.py, test_swapped_tone_order.
+     - Passing, for v_if and v_core.
+   * - 20
+     - The noise bench found R_Z by its schematic name, which extraction renames, so
+       noise_rz_pct printed 0.0 where R_Z carries 4.9 % of the noise.
+     - A wrong figure printed.
+     - R_Z is found by its nodes (the one rsil between RFIN and N in rf_stage of the
+       simulated netlist). A probe that matches no contribution fails.
+     - tests/test_noise.py and tests/test_cli.py: schematic and extracted names, no match,
+       two matches, missing netlist.
+     - Passing. On the extracted core noise_rz_pct reads 4.88 % at tt and 3.23 to
+       6.86 % over the corners.
+   * - 21
+     - The twotone, p1db and conversion benches started the LO at its low level, so the
+       2 pF couplings still carried 21.6 mV of their charging step at the window's start.
+     - A settling error inside the record.
+     - Every LO source starts halfway up its first edge, at its mean (the model's decks and
+       the datasheet's two-tone deck too).
+     - twotone, p1db, conversion and model at every corner.
+     - On the mixer before the change the tt intercept moved from +10.10 to +9.99 dBm.
+   * - 22
+     - The p1db bench stepped 2 dB around the clip, and at +10 dBm its record was not
+       settled (RFIN DC 0.61 V against 0.79 V).
+     - P1dB interpolated over a 2 dB step.
+     - 2 dB steps from -14 dBm until the gain has moved 0.4 dB, then 0.5 dB steps from
+       1.5 dB lower until it has moved 1.2 dB, and the sweep stops. Levels above +4 dBm
+       settle for 80 ns.
+     - p1db at every corner.
+     - Met: input P1dB -0.14 dBm (slow_cold) to +2.19 dBm (fast_hot); the quad's
+       lowest V_CE at -6 dBm 0.50 V (slow_cold).
+   * - 23
+     - Case 12 of the plan's second-phase review: V_BC at most 0 V on the crossings needs
+       V_LOCM of 2.60 V at 2.7 V and -40 C, above the LO's 2.58 V ceiling.
+     - The plan's own target unreachable.
+     - As case 17: the limit comes from the held two-tone.
+     - Own row rf_headroom.
+     - See case 17. At slow_cold the held stage's IM3 rises 1 dB only at 0.72 V.
+   * - 24
+     - Case 10 of the plan's second-phase review: noise cancelling with a DC bleed from IOP
+       draws (K - 1)·I_Z twice and breaks the supply row.
+     - Blocks idd.
+     - Feed (K - 1)·I_Z into ION from VCC by a degenerated sg13_hv PMOS source; do R_Z = R_P
+       first.
+     - Not built yet: covered by idd at tt and the noise bench's shares once noise
+       cancelling is built (nf attempts 4 and on).
+     - Open.
+   * - 25
+     - Case 11: at 2.7 V, -40 C and -6 dBm with K = 1.86 the ION quad pair runs past its
+       f_T peak and its V_CE falls to 0.17 V.
+     - Margin; quad_headroom and P1dB at risk.
+     - The ION feed keeps I_Z a side in the quad; about 3 pF a side from CP and CN to VCC.
+     - Not built yet: quad_headroom and p1db will cover it.
+     - Open.
+   * - 26
+     - Case 13: an added source that stays on with EN low, or an unfiltered mirror gate,
+       breaks idd_off or adds noise.
+     - Margin; idd_off and nf at risk.
+     - Switch the ION feed with EN and filter its gate below 1 MHz.
+     - Not built yet: idd_off and the noise bench's shares will cover it.
+     - Open.
+   * - 27
+     - Case 14: noise cancelling alone yields about 0.6 dB, less than R_Z = R_P at 12 ohm.
+     - Minor; the levers' order.
+     - R_Z = R_P first, then K, then R_L at the gain ceiling.
+     - Not built yet: the nf attempt records 4 and on.
+     - Open.

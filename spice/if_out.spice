@@ -9,9 +9,11 @@ xrlp TOP CP GND rsil w=2u l=71.93u
 xrln TOP CN GND rsil w=2u l=71.93u
 
 * if filter
-* 0.98 pF across the collectors and 0.25 pF from each to VCC put the differential pole near
-* 280 MHz with 255 ohm sides
-xcif CP CN cap_cmim w=25.6u l=25.6u
+* 1.53 pF across the collectors and 0.25 pF from each to VCC put the differential pole near
+* 190 MHz with 255 ohm sides. It sits that low for the followers: the 1.7 GHz sum products at
+* the collectors drive the load capacitance, and their third-order product with the if lines
+* in the followers held IIP3 into a 4 pF load near +3 dBm at fast_cold with the pole at 280 MHz.
+xcif CP CN cap_cmim w=32u l=32u
 xccmp CP VCC cap_cmim w=12.9u l=12.9u
 xccmn CN VCC cap_cmim w=12.9u l=12.9u
 

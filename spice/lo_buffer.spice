@@ -51,16 +51,19 @@ xmtail18 TAIL IBLO GND GND sg13_hv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u p
 xmtail19 TAIL IBLO GND GND sg13_hv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
 * output load and common mode
-* 1280 and 400 ohm give 300 ohm a side, so 1.0 mA swings +-150 mV (27 C)
+* 1280 and 200 ohm give 173 ohm a side, so 1.0 mA swings +-90 mV (27 C), which still
+* switches the quad fully. A larger swing deepens the quad's emitter dips at each crossing,
+* and the time the emitters take to slew through them, set by the class-AB current, was the
+* core's main intermodulation source (+6.5 dBm IIP3 at the collectors with +-150 mV).
 * Below about 3 V the stack is off and V_LOCM sits a PTAT 0.64 V (27 C) under VCC, so the
 * quad keeps 0.3 V of V_CE at -6 dBm on 2.7 V. Above it the stack clamps V_LOCM through
 * xrcm, which holds every HBT under 1.5 V at 3.6 V. xrcm is trimmed so that q1 and the
 * quad reach the same static V_CE at 3.6 V and 125 C.
 xrtopp VCC LOBP GND rsil w=0.5u l=92u
 xrtopn VCC LOBN GND rsil w=0.5u l=92u
-xrbotp LOBP CMNODE GND rsil w=0.5u l=27.9u
-xrbotn LOBN CMNODE GND rsil w=0.5u l=27.9u
-xrcm CMNODE STACK GND rsil w=0.5u l=95u
+xrbotp LOBP CMNODE GND rsil w=0.5u l=13.95u
+xrbotn LOBN CMNODE GND rsil w=0.5u l=13.95u
+xrcm CMNODE STACK GND rsil w=0.5u l=102u
 
 * three-diode stack
 xqstack0 STACK STACK STACK1 GND npn13G2 Nx=1

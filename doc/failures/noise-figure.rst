@@ -31,5 +31,7 @@ Result
 ------
 The row stays in the pending list with its best figure. The attempts' figures are from the
 schematic with nominal devices; each record names its benches and corners. With the core
-extracted, the CI run of 2026-12-24 (noise bench of signoff/klomixcore.toml) reads 9.21 dB
-at tt, 10.45 dB at slow_hot and 10.17 dB at fast_hot (best 8.49 dB at fast_cold).
+extracted, the CI run of 2026-12-24 (noise bench of signoff/klomixcore.toml) read 9.21 dB
+at tt, 10.45 dB at slow_hot and 10.17 dB at fast_hot (best 8.49 dB at fast_cold). After the
+IF pole was lowered to 190 MHz for the intercept (doc/linearity.rst), the next CI run of the
+same day reads 9.27, 10.58 and 10.22 dB (best 8.51 dB at fast_cold).

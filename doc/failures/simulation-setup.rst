@@ -38,3 +38,15 @@ stopped with FileNotFoundError on /tmp/rfnmos_code_pre.py: the kit's PCell libra
 and deletes fixed file names in the temporary folder while it loads. layout/kit.py now
 points the temporary folder at a private one for that import. Four drawings started
 together then all completed.
+
+Held two-tone not settled at slow_hot
+-------------------------------------
+The held two-tone of sweeps/linearity was refused at slow_hot: its weaker IM3 line stood
+only 8 dB over the median of the other bins from 700 to 1100 MHz. That floor fell smoothly
+with frequency, the leakage of a drift still in the record after 30 ns of settling. A
+tighter reltol (1e-5) left it where it was. In exploratory ngspice runs on the sign-off
+netlist (not kept), 100 ns of settling lowered the floor from -127 to -152 dBV and moved the
+weaker line from -119 to -125 dBV, so the deck now settles for 100 ns, and its recorded runs
+pass the check. The mixing benches settle for 30 ns. Their IM3 lines stood 25 dB or more
+over the same floor at every corner in the twotone records of a ``signoff sim`` run of the
+mended mixer (2026-12-24).

@@ -40,20 +40,30 @@ at each corner (same run, and `make model`). Worst and best over the corners.
 
 | figure | specification | transistors, worst | transistors, best | model, worst to best | status |
 |---|---|---|---|---|---|
-| S11, 860 to 930 MHz | -10 dB or less | -13.5 dB (slow_hot) | -34.1 dB | -13.6 to -38.7 dB | met |
-| conversion gain, two tones | 3 to 10 dB, spread 3 dB or less | 7.91 to 9.51 dB | spread 1.61 dB | | met |
-| conversion gain, one tone at -30 dBm | 3 to 10 dB | 7.92 dB | 9.52 dB | 7.95 to 9.44 dB | met |
-| IIP3, two tones of -25 dBm | +5 dBm or more (stretch +9) | +6.1 dBm (slow_hot) | +12.1 dBm | +8.3 to +11.1 dBm | met, stretch missed at slow_hot and slow_cold |
-| IIP3, ten mismatch seeds at tt | +5 dBm or more | +9.1 dBm | +10.7 dBm | | met |
-| input P1dB | -6 dBm or more | +0.3 dBm (slow_cold) | +2.3 dBm | -1.4 to +1.5 dBm | met |
-| amplifier-mode NF, estimate | 9 dB or less (stretch 7.5) | 10.45 dB (slow_hot) | 8.49 dB | equal by construction | **missed** at tt (9.21), slow_hot, fast_hot |
+| S11, 860 to 930 MHz | -10 dB or less | -13.5 dB (slow_hot) | -34.1 dB | -13.5 to -38.6 dB | met |
+| conversion gain, two tones | 3 to 10 dB, spread 3 dB or less | 6.69 to 9.24 dB | spread 2.55 dB | | met |
+| conversion gain, one tone at -30 dBm | 3 to 10 dB | 6.69 dB (slow_hot) | 9.25 dB | 6.68 to 9.11 dB | met |
+| IIP3, two tones of -25 dBm | +5 dBm or more (stretch +9) | +9.3 dBm (slow_cold) | +17.9 dBm | +8.1 to +11.9 dBm | met, stretch met |
+| IIP3, ten mismatch seeds at tt | +5 dBm or more | +10.3 dBm | +17.8 dBm | | met |
+| input P1dB | -6 dBm or more | -0.1 dBm (slow_cold) | +2.2 dBm | -1.6 to +2.2 dBm | met |
+| amplifier-mode NF, estimate | 9 dB or less (stretch 7.5) | 10.58 dB (slow_hot) | 8.51 dB | equal by construction | **missed** at tt (9.27), slow_hot, fast_hot |
 | highest HBT V_CE, 3.6 V, 125 C | 1.5 V or less | 1.388 V | 1.373 V | | met |
-| supply current, tt, 3.0 V, 27 C | 6 mA or less | 5.25 mA | | | met |
+| supply current, tt, 3.0 V, 27 C | 6 mA or less | 5.24 mA | | | met |
 | start-up settling | 5 us or less | 1.44 us | 0.80 us | | met |
 | IF output impedance peaking | 1 dB or less | 0 dB | 0 dB | | met |
-| model against transistors, one-tone gain | 0.5 dB or less | | | 0.08 dB (fast_cold) to 0.02 dB | met |
+| model against transistors, one-tone gain | 0.5 dB or less | | | 0.13 dB (fast_cold) to 0.02 dB | met |
 | off current, EN low (own row) | 10 uA or less | 2.43 uA | 0.07 uA | | met |
-| lowest quad V_CE at -6 dBm (own row) | 0.3 V or more | 0.37 V | 0.62 V | | met |
+| lowest quad V_CE at -6 dBm (own row) | 0.3 V or more | 0.50 V | 0.68 V | | met |
+| highest V_BC of Q1 and Q4, two tones (own row) | 0.45 V or less | +0.34 V (slow_cold) | -0.51 V | | met |
+| IIP3 at the IF pins with 1 pF (own row) | +5 dBm or more | +9.1 dBm (slow_cold) | +13.4 dBm | | met |
+| IIP3 at the IF pins with 4 pF (own row) | +5 dBm or more | +6.1 dBm (fast_cold) | +9.2 dBm | | met |
+| IIP3 at the quad collectors (own target) | +10 dBm or more | +8.2 dBm (slow_hot) | +13.4 dBm | | **missed** at slow_hot and slow_cold (+9.0) |
+
+The intercept is set by the quad's switching, not by the RF stage, and the load no longer
+carries it. doc/linearity.rst records the runs that showed this and the change that followed:
+a smaller LO swing (about +-90 mV a side from 173 ohm) and the IF pole lowered to 190 MHz. The
+drawn core costs 2.6 to 5.9 dB of the collectors' intercept against the schematic, so the +10 dBm
+target there waits for the core's redraw and stands in signoff/pending.
 
 The model's noise source is taken from the transistors' amplifier-mode `.noise`, so its
 noise figure equals theirs. Its IIP3 does not follow the LO level as the transistors' does
@@ -65,8 +75,8 @@ schematics (`signoff run signoff/BLOCK.toml` in the same CI run, 2026-12-24):
 | block | row | tt | second corner | third corner | area (LVS) |
 |---|---|---|---|---|---|
 | rf_stage | S11, at most -10 dB | -34.1 dB | -13.5 dB (slow_hot) | -15.1 dB (fast_cold) | 42506 um2 (356 x 119 um) |
-| quad | conversion gain, 3 to 10 dB | 9.07 dB | 7.94 dB (slow_hot) | 9.53 dB (fast_cold) | 1115 um2 (30 x 37 um) |
-| bias | start-up, at most 5 us | 1.09 us | 1.43 us (slow_cold) | 0.79 us (fast_hot) | 6416 um2 (130 x 50 um) |
+| quad | conversion gain, 3 to 10 dB | 8.47 dB | 6.72 dB (slow_hot) | 9.25 dB (fast_cold) | 1115 um2 (30 x 37 um) |
+| bias | start-up, at most 5 us | 1.09 us | 1.43 us (slow_cold) | 0.80 us (fast_hot) | 6416 um2 (130 x 50 um) |
 
 The decoupling capacitors take about 27,600 um2 of the RF stage. if_out and lo_buffer are
 not drawn; the datasheet estimates them from their devices. The noise figure stays in
@@ -85,7 +95,13 @@ make typical    # every bench at the typical corner, core extracted; exits with 
 make test       # unit tests, layout and latch-up check, then signoff run on each configuration
 ```
 
-Both install the Python packages of requirements.txt first (`make setup`). Also:
+Both install the Python packages of requirements.txt first (`make setup`). The unit tests
+carry one listed miss, marked xfail so that it prints without failing CI: a two-tone record
+whose 900 MHz tone sits a hundredth of a bin off is accepted, because both tones stay within
+0.5 dB of the intended level and in their own bins while the tone's leakage swamps the IM3
+bins (tests/test_twotone.py).
+
+Other targets:
 
 | command | does |
 |---|---|
@@ -99,6 +115,7 @@ Both install the Python packages of requirements.txt first (`make setup`). Also:
 | `make crossings` | each block's shortest bench at the range crossings, and S11 under mismatch (recorded in doc/crossings.rst) |
 | `make tables` | npn13G2 g_m, f_T and V_BE against current density (tables/) |
 | `make sweep-rz` | the R_Z = R_P sweep recorded in doc/rz_sweep.rst |
+| `make linearity` | the two-tone runs behind doc/linearity.rst: IF loads, the held quad, a forced LO of set swing, common mode and source resistance, and the held stage's V_BC onset (not run in CI) |
 
 ## Sign-off
 
@@ -107,14 +124,17 @@ Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure
 stands in signoff/pending with its reason.
 
-There are four configurations. signoff/klomixcore.toml (kind models) holds every locked row
-of the whole mixer with the core extracted, the model bench, the own rows idd_off and
-quad_headroom, and three planted circuit faults: the quad's cross-coupling straightened, the
-bias cell's start-up kick left open, and the IF filter capacitor a decade too large, which
-also moves the model's measured pole and gain terms. signoff/rf_stage.toml, quad.toml and bias.toml (kind analog) each
-judge one drawn block: zero DRC errors in the kit's deck, an LVS match, and one row on the
-extracted netlist. quad.toml also plants a layout fault (qm3 and qm4 collectors exchanged in
-the layout script), which its LVS must catch.
+There are six configurations. signoff/klomixcore.toml (kind models) holds every locked row
+of the whole mixer with the core extracted, the model bench, the own rows (off current, the
+quad's headroom, Q1's V_BC, the intercept with 1 pF and 4 pF loads, a short conversion-gain
+check at tt, and the collectors' intercept as a target), and three planted circuit faults:
+the quad's cross-coupling straightened, the bias cell's start-up kick left open, and the IF
+filter capacitor a decade too large. signoff/rf_stage.toml, quad.toml and bias.toml (kind
+analog) each judge one drawn block: zero DRC errors in the kit's deck, an LVS match, and one
+row on the extracted netlist. quad.toml also plants a layout fault (qm3 and qm4 collectors
+exchanged in the layout script), which its LVS must catch. signoff/if_out.toml and
+lo_buffer.toml judge the two blocks not yet drawn. Their rows are met on the schematic and
+stay open in signoff/pending until the layouts exist.
 
 Two rules of the specification are measured beside signoff's DRC. The wide-metal spacing is
 left to signoff's DRC, whose kit deck implements the specification's widths and runs
