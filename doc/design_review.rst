@@ -183,7 +183,8 @@ Review of the drawn core
 ------------------------
 
 These cases are the faults found in the drawn core's intercept and its measurements, and
-four cases of the plan's second-phase review, with what covers each. Results are from ``signoff run
+the cases of the second phase in the Design review of the plan (section Second phase), with
+what covers each. Results are from ``signoff run
 signoff/klomixcore.toml`` (CI, 2026-12-24) with rf_stage, quad and bias extracted, unless a
 row names another run. The runs that located the IM3 source are in doc/linearity.rst. Cases
 24 to 27 belong to the noise-cancelling work, which is not built yet.
@@ -214,7 +215,7 @@ row names another run. The runs that located the IM3 source are in doc/linearity
        (fast_cold).
    * - 17
      - Q1 and Q4 sat at V_BC = -0.10 V and went 32 mV forward on the LO-crossing dips, and
-       the plan's 0 V target cannot hold at 2.7 V and -40 C (the plan's second-phase case 12).
+       the plan's 0 V target cannot hold at 2.7 V and -40 C (Design review of the plan, Second phase, case 12).
      - Margin; the plan's target unreachable as written.
      - V_LOCM was found not to move the intercept (0.3 dB over 0.3 V of V_BC). The limit is
        the V_BC at which the held stage's IM3 rises 1 dB, 0.48 V at slow_hot, rounded down
@@ -257,8 +258,9 @@ row names another run. The runs that located the IM3 source are in doc/linearity
      - A settling error inside the record.
      - Every LO source starts halfway up its first edge, at its mean (the model's decks and
        the datasheet's two-tone deck too).
-     - twotone, p1db, conversion and model at every corner.
-     - On the mixer before the change the tt intercept moved from +10.10 to +9.99 dBm.
+     - tests/test_benches.py reads every LO source of the benches and the model's decks
+       and requires it to start at its mean.
+     - Passing. On the mixer before the change the tt intercept moved from +10.10 to +9.99 dBm.
    * - 22
      - The p1db bench stepped 2 dB around the clip, and at +10 dBm its record was not
        settled (RFIN DC 0.61 V against 0.79 V).
@@ -266,18 +268,20 @@ row names another run. The runs that located the IM3 source are in doc/linearity
      - 2 dB steps from -14 dBm until the gain has moved 0.4 dB, then 0.5 dB steps from
        1.5 dB lower until it has moved 1.2 dB, and the sweep stops. Levels above +4 dBm
        settle for 80 ns.
-     - p1db at every corner.
+     - tests/test_benches.py runs the deck on a behavioural tanh limiter in place of the
+       mixer and checks the 2 dB and 0.5 dB steps, the stop, the 80 ns settling and the
+       1 dB point (within 0.1 dB of the limiter's own); p1db at every corner.
      - Met: input P1dB -0.14 dBm (slow_cold) to +2.19 dBm (fast_hot); the quad's
        lowest V_CE at -6 dBm 0.50 V (slow_cold).
    * - 23
-     - Case 12 of the plan's second-phase review: V_BC at most 0 V on the crossings needs
+     - Design review of the plan, Second phase, case 12: V_BC at most 0 V on the crossings needs
        V_LOCM of 2.60 V at 2.7 V and -40 C, above the LO's 2.58 V ceiling.
      - The plan's own target unreachable.
      - As case 17: the limit comes from the held two-tone.
      - Own row rf_headroom.
      - See case 17. At slow_cold the held stage's IM3 rises 1 dB only at 0.72 V.
    * - 24
-     - Case 10 of the plan's second-phase review: noise cancelling with a DC bleed from IOP
+     - Design review of the plan, Second phase, case 10: noise cancelling with a DC bleed from IOP
        draws (K - 1)·I_Z twice and breaks the supply row.
      - Blocks idd.
      - Feed (K - 1)·I_Z into ION from VCC by a degenerated sg13_hv PMOS source; do R_Z = R_P
