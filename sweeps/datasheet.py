@@ -47,7 +47,7 @@ SCHEMATIC = ("if_out", "lo_buffer")
 NETLIST = "extracted core (rf_stage, quad, bias; C only), schematic if_out and lo_buffer"
 CURVES = ("compression", "intercept", "s11", "noise", "lo_amplitude", "layout")
 
-# p1db at tt alone: 13 levels take about 7 core-minutes a corner, so five corners would
+# p1db at tt alone: 16 levels take about 12 core-minutes a corner, so five corners would
 # pass the 20 core-minutes this curve is allowed
 COMPRESSION_CORNERS = ("tt",)
 COMPRESSION_TOP_DBM = 10.0
@@ -55,8 +55,8 @@ COMPRESSION_STEP_DB = 2.0
 
 TONE_CORNER = "tt"
 TONE_LEVELS_DBM = (-40, -35, -30, -25, -20, -15, -10)
-# the -40 dBm IM3 lines sit at the record's numerical floor (about -130 dBV), and above -25 dBm
-# the IM3 slope falls to about 2.3 before rising again
+# the IM3 slope is about 1.8 below -30 dBm and 2.6 to 2.9 from -30 to -15 dBm, so the fit
+# around the specification's level differs from the single-level figures
 FIT_LEVELS_DBM = (-35, -30, -25)
 
 BAND_HZ = (860e6, 930e6)
@@ -129,7 +129,7 @@ class Simulation:
 
 def simulations(curves, corners):
     beside = len(COMPRESSION_CORNERS) if "compression" in curves else 0
-    compression = Simulation("p1db", ["p1db"], COMPRESSION_CORNERS, len(COMPRESSION_CORNERS))
+    compression = Simulation("p1db", ["p1db_levels"], COMPRESSION_CORNERS, len(COMPRESSION_CORNERS))
     levels = ",".join(str(level) for level in TONE_LEVELS_DBM)
     intercept = Simulation("twotone", ["twotone_levels"], [TONE_CORNER], JOBS - beside,
                            ["--at", f"tone_dbm={levels}"])
@@ -195,7 +195,7 @@ def output_dbm(amplitude_dbv):
 def measure_compression():
     corners = {}
     for corner in COMPRESSION_CORNERS:
-        folder = run_folder("p1db", "p1db", corner)
+        folder = run_folder("p1db", "p1db_levels", corner)
         entries = p1db.read_levels(folder / p1db.LEVELS_FILE)
         levels = [level for _, level in entries]
         steps = np.diff(levels[1:])
@@ -372,7 +372,7 @@ def plot_compression(result, row, png):
     for axes in (output_axes, gain_axes):
         axes.tick_params(labelsize=7)
         axes.grid(True, color="0.88", linewidth=0.6)
-    figure.text(0.01, 0.01, f"{NETLIST}\nbenches/p1db.sp, LO 800 MHz 0.4 Vpp a pin; gain is IF volts over RF pin volts",
+    figure.text(0.01, 0.01, f"{NETLIST}\nsweeps/datasheet/p1db_levels.sp, LO 800 MHz 0.4 Vpp a pin; gain is IF volts over RF pin volts",
                 fontsize=6, color="0.35", va="bottom")
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     save(figure, png)

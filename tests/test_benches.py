@@ -14,7 +14,8 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "me
 PULSE = re.compile(r"^(vlo[pn])\s.*?pulse\(([^)]*)\)", re.IGNORECASE | re.MULTILINE)
 LO_DECKS = ["benches/twotone.sp", "benches/p1db.sp", "benches/conversion.sp", "benches/model/conversion.sp",
             "benches/model/lo.sp", "benches/model/model_conversion.sp", "benches/model/model_p1db.sp",
-            "benches/model/model_twotone.sp", "sweeps/datasheet/twotone_levels.sp"]
+            "benches/model/model_twotone.sp", "sweeps/datasheet/twotone_levels.sp",
+            "sweeps/datasheet/p1db_levels.sp"]
 
 
 def spice_number(text, parameters):
