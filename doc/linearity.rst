@@ -20,8 +20,8 @@ The core intercept of +10 dBm is a target, printed by the stretch row ``iip3_cor
 Results
 -------
 
-Figures from ``make test`` in the project (``signoff run signoff/klomixcore.toml``,
-2026-12-24), with rf_stage, quad and bias extracted and if_out and lo_buffer simulated from
+Figures from the CI run of 2026-12-24 on a clean clone (``signoff run
+signoff/klomixcore.toml``), with rf_stage, quad and bias extracted and if_out and lo_buffer simulated from
 their schematics. IIP3 in dBm from two tones of -25 dBm at 900 and 905 MHz; V_BC is the
 highest of Q1 and Q4 over the two-tone record; the quad's V_CE is the lowest over the
 -6 dBm record of the p1db bench.
@@ -153,7 +153,7 @@ twotone --corner tt,slow_cold,fast_cold --at cload=4p``), the core read +10.76, 
 +13.52 dBm at CP-CN, but the IF pins into 4 pF only +4.73, +3.81 and +2.78 dBm. The IF filter
 capacitor was raised from 0.98 to 1.53 pF, which moves the pole from about 280 to 190 MHz.
 This costs 0.5 to 1.2 dB of gain, most at slow_hot, and 0.06 dB (tt) to 0.13 dB (slow_hot)
-of noise figure (the CI run of commit 81bf6d1 against ``make test`` above). The filter takes
+of noise figure (the CI run of commit 81bf6d1 against the CI run above). The filter takes
 the signal and R_L's noise alike, so the rise points to the followers' and sinks' noise,
 referred to the input through the lower gain.
 
