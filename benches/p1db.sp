@@ -22,6 +22,10 @@ cblock drive rfin 100p
 rload ifp ifn 2k
 cload ifp ifn 2p
 
+* clip_sweep=1 carries the sweep past the 1 dB point to +10 dBm, for the datasheet's curve
+.param clip_sweep=0
+.csparam clip_sweep={clip_sweep}
+
 * the default reltol here: with 1e-4 the quad's step size collapsed at 0 dBm and -40 C
 .options method=gear
 
@@ -35,7 +39,9 @@ save v(ifp) v(ifn) v(rfin) i(vcc) v(xdut.iop) v(xdut.ion) v(xdut.cp) v(xdut.cn) 
 * -30 dBm reference, then 2 dB steps from -14 dBm. The first step that moves the gain 0.4 dB is
 * run again from 1.5 dB lower in 0.5 dB steps, until the gain has moved 1.2 dB, so the 1 dB
 * point is bracketed within 0.5 dB; the sweep then stops. The gain that steers the steps is a
-* quick estimate from the last period; the post-processor measures every record again.
+* quick estimate from the last period; the post-processor measures every record again. With
+* clip_sweep the sweep goes on from the next even level in 2 dB steps.
+set clip_sweep = "$&clip_sweep"
 echo "" > p1db_levels.txt
 set level = -30
 set step = 2
@@ -43,7 +49,7 @@ set refining = 0
 set reference = 0
 set done = 0
 let index = 0
-while index < 40
+while index < 50
   let level = $level
   let amplitude = sqrt(8*50*exp(ln(10)*(level - 30)/10))
   alter @vtone[sin] = [ 0 $&amplitude 900meg ]
@@ -105,8 +111,16 @@ while index < 40
         set refining = 1
       end
     else
-      if change >= 1.2
-        set done = 1
+      if $refining = 1
+        if change >= 1.2
+          set done = 1
+          if $clip_sweep = 1
+            set done = 0
+            let next = 2*floor(level/2) + 2
+            set step = 2
+            set refining = 2
+          end
+        end
       end
     end
   end

@@ -370,8 +370,8 @@ run is in build/datasheet/curves.json.
 .. image:: curve_compression.png
 
 Single-tone conversion gain and IF output against input power at tt. The levels are those of
-the p1db bench up to the bracketed 1 dB point, then 2 dB steps to +10 dBm, which the bench
-itself does not run. The gain holds within 0.05 dB up to -2 dBm and crosses 1 dB down at
+the p1db bench run with clip_sweep=1: its own steps up to the bracketed 1 dB point, then 2 dB
+steps to +10 dBm, which sign-off does not run. The gain holds within 0.05 dB up to -2 dBm and crosses 1 dB down at
 +0.78 dBm. The IF output is highest at +0.5 dBm in (-7.9 dBm). Past +1 dBm it falls instead of
 flattening, to -26.8 dBm at +6 dBm and -31.6 dBm at +8 dBm, and rises again to -23.3 dBm at
 +10 dBm.

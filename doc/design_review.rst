@@ -260,7 +260,9 @@ row names another run. The runs that located the IM3 source are in doc/linearity
        the datasheet's two-tone deck too).
      - tests/test_benches.py reads every LO source of the benches and the model's decks
        and requires it to start at its mean.
-     - Passing. On the mixer before the change the tt intercept moved from +10.10 to +9.99 dBm.
+     - Passing. On the mixer before the change, core extracted, the tt intercept read
+       +10.10 dBm in its CI run (commit 81bf6d1) and +10.0 dBm with the LO started at its
+       mean (the load run of doc/linearity.rst, 2 pF).
    * - 22
      - The p1db bench stepped 2 dB around the clip, and at +10 dBm its record was not
        settled (RFIN DC 0.61 V against 0.79 V).

@@ -143,7 +143,8 @@ lo_buffer's lower load resistors were halved, to 200 ohm a side. The swing falls
 +-90 mV at 27 C and the output resistance to 173 ohm, with the same 1.0 mA tail and the same
 common mode below 3 V, which the upper resistors set. R_CM was lengthened by the fall of the
 two lower resistors in parallel, so the clamp above 3 V keeps its law. A smaller swing still
-switches the quad fully: conversion gain moved by less than 0.1 dB at the collectors.
+switches the quad fully: by hand, +-90 mV a side (180 mV across a pair, about 7 V_T) leaves
+the off device about 0.1 % of the current on the LO's flat tops.
 
 With the core mended, the followers' IM3 was left alone at the IF pins. It comes from the
 1.7 GHz sum products, 15 dB under the IF lines at the collectors, which drive the load's

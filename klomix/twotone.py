@@ -99,9 +99,10 @@ def intercept_dbm(levels, input_dbm, tones=IF_TONES, im3=IM3_LINES):
 
 
 def _drive(frame, level_dbm):
+    """Checked source tones, their mean level in dBm and the v_rf lines."""
     sources = source_levels(frame, level_dbm)
     frame.check_tones("v_rf", RF_TONES)
-    return sources, _lines(frame, "v_rf", RF_TONES)
+    return sources, float(np.mean(list(sources.values()))), _lines(frame, "v_rf", RF_TONES)
 
 
 def measure(record, level_dbm=TONE_LEVEL_DBM, period=TWO_TONE_PERIOD):
@@ -110,12 +111,12 @@ def measure(record, level_dbm=TONE_LEVEL_DBM, period=TWO_TONE_PERIOD):
     The input level of the intercept is the mean available power of the two tones of v_src.
     """
     frame = Frame(record, period)
-    sources, rf = _drive(frame, level_dbm)
+    sources, input_dbm, rf = _drive(frame, level_dbm)
     output = products(frame, "v_if")
 
     # gain and intercept
     gain = output[IF_TONES[0]] - rf[RF_TONES[0]]
-    iip3 = intercept_dbm(output, float(np.mean(list(sources.values()))))
+    iip3 = intercept_dbm(output, input_dbm)
 
     # supply current
     idd = frame.mean("i_vcc")
@@ -132,19 +133,18 @@ def measure(record, level_dbm=TONE_LEVEL_DBM, period=TWO_TONE_PERIOD):
 def measure_core(record, level_dbm=TONE_LEVEL_DBM, period=TWO_TONE_PERIOD):
     """Gain and IIP3 at the quad collectors (v_core), defined as for the IF output."""
     frame = Frame(record, period)
-    sources, rf = _drive(frame, level_dbm)
+    _, input_dbm, rf = _drive(frame, level_dbm)
     core = products(frame, "v_core")
-    return {"gain_core_db": core[IF_TONES[0]] - rf[RF_TONES[0]],
-            "iip3_core_dbm": intercept_dbm(core, float(np.mean(list(sources.values()))))}
+    return {"gain_core_db": core[IF_TONES[0]] - rf[RF_TONES[0]], "iip3_core_dbm": intercept_dbm(core, input_dbm)}
 
 
 def measure_held(record, level_dbm=TONE_LEVEL_DBM, period=TWO_TONE_PERIOD):
     """Gain and IIP3 at the quad collectors with the quad held, read at the rf tones."""
     frame = Frame(record, period)
-    sources, rf = _drive(frame, level_dbm)
+    _, input_dbm, rf = _drive(frame, level_dbm)
     core = products(frame, "v_core", RF_TONES, HELD_IM3_LINES, HELD_FLOOR_BAND)
     return {"gain_held_db": core[RF_TONES[0]] - rf[RF_TONES[0]],
-            "iip3_held_dbm": intercept_dbm(core, float(np.mean(list(sources.values()))), RF_TONES, HELD_IM3_LINES)}
+            "iip3_held_dbm": intercept_dbm(core, input_dbm, RF_TONES, HELD_IM3_LINES)}
 
 
 def _main(folder):

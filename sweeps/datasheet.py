@@ -129,7 +129,8 @@ class Simulation:
 
 def simulations(curves, corners):
     beside = len(COMPRESSION_CORNERS) if "compression" in curves else 0
-    compression = Simulation("p1db", ["p1db_levels"], COMPRESSION_CORNERS, len(COMPRESSION_CORNERS))
+    compression = Simulation("p1db", ["p1db"], COMPRESSION_CORNERS, len(COMPRESSION_CORNERS),
+                             ["--at", "clip_sweep=1"])
     levels = ",".join(str(level) for level in TONE_LEVELS_DBM)
     intercept = Simulation("twotone", ["twotone_levels"], [TONE_CORNER], JOBS - beside,
                            ["--at", f"tone_dbm={levels}"])
@@ -195,7 +196,7 @@ def output_dbm(amplitude_dbv):
 def measure_compression():
     corners = {}
     for corner in COMPRESSION_CORNERS:
-        folder = run_folder("p1db", "p1db_levels", corner)
+        folder = run_folder("p1db", "p1db", f"{corner}_clip_sweep_1.0")
         entries = p1db.read_levels(folder / p1db.LEVELS_FILE)
         levels = [level for _, level in entries]
         steps = np.diff(levels[1:])
@@ -372,7 +373,7 @@ def plot_compression(result, row, png):
     for axes in (output_axes, gain_axes):
         axes.tick_params(labelsize=7)
         axes.grid(True, color="0.88", linewidth=0.6)
-    figure.text(0.01, 0.01, f"{NETLIST}\nsweeps/datasheet/p1db_levels.sp, LO 800 MHz 0.4 Vpp a pin; gain is IF volts over RF pin volts",
+    figure.text(0.01, 0.01, f"{NETLIST}\nbenches/p1db.sp at clip_sweep=1, LO 800 MHz 0.4 Vpp a pin; gain is IF volts over RF pin volts",
                 fontsize=6, color="0.35", va="bottom")
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     save(figure, png)

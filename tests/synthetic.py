@@ -40,11 +40,16 @@ def floor_lines(level, seed, spread_db=6.0, grid=5e6, top=400e6, skip=(95e6, 100
             for frequency, offset, phase in zip(frequencies, offsets, phases)]
 
 
-def mixer_lines(gain_db, iip3_dbm, level_dbm, tones_db, fundamentals_db, im3_db, rf, lo, floor_db, seed):
-    """IF tones, IM3 products, upper sidebands and floor of one output of a mixer."""
+def intermodulation(gain_db, iip3_dbm, level_dbm):
+    """Peak source, fundamental and IM3 amplitudes of a stage of known gain and intercept."""
     source = amplitude_for(level_dbm)
     fundamental = 10 ** (gain_db / 20) * source
-    im3 = fundamental * 10 ** (-(iip3_dbm - level_dbm) * 2 / 20)
+    return source, fundamental, fundamental * 10 ** (-(iip3_dbm - level_dbm) * 2 / 20)
+
+
+def mixer_lines(gain_db, iip3_dbm, level_dbm, tones_db, fundamentals_db, im3_db, rf, lo, floor_db, seed):
+    """IF tones, IM3 products, upper sidebands and floor of one output of a mixer."""
+    _, fundamental, im3 = intermodulation(gain_db, iip3_dbm, level_dbm)
 
     lines = []
     for this, other in ((0, 1), (1, 0)):
@@ -100,9 +105,7 @@ def held_two_tone(gain_db=3.0, iip3_dbm=15.0, level_dbm=-25.0, fundamentals_db=(
     """
     stop = 1.2e-6
     time = ragged_time(stop - span - LEAD_TIME, stop, seed)
-    source = amplitude_for(level_dbm)
-    fundamental = 10 ** (gain_db / 20) * source
-    im3 = fundamental * 10 ** (-(iip3_dbm - level_dbm) * 2 / 20)
+    source, fundamental, im3 = intermodulation(gain_db, iip3_dbm, level_dbm)
 
     core = []
     for this, other in ((0, 1), (1, 0)):

@@ -14,8 +14,7 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "me
 PULSE = re.compile(r"^(vlo[pn])\s.*?pulse\(([^)]*)\)", re.IGNORECASE | re.MULTILINE)
 LO_DECKS = ["benches/twotone.sp", "benches/p1db.sp", "benches/conversion.sp", "benches/model/conversion.sp",
             "benches/model/lo.sp", "benches/model/model_conversion.sp", "benches/model/model_p1db.sp",
-            "benches/model/model_twotone.sp", "sweeps/datasheet/twotone_levels.sp",
-            "sweeps/datasheet/p1db_levels.sp"]
+            "benches/model/model_twotone.sp", "sweeps/datasheet/twotone_levels.sp"]
 
 
 def spice_number(text, parameters):
@@ -88,19 +87,29 @@ def levels_of(folder):
     return [(file.name, level) for file, level in read_levels(folder / "p1db_levels.txt")]
 
 
-@pytest.fixture(scope="module")
-def p1db_run(tmp_path_factory):
+def run_p1db(folder, extra=""):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    folder = tmp_path_factory.mktemp("p1db")
     (folder / "stand_in.spice").write_text(STAND_IN)
     deck = (ROOT / "benches" / "p1db.sp").read_text()
     deck = deck.replace("$ROOT/spice/klomixcore.spice", "stand_in.spice")
     title, rest = deck.split("\n", 1)
-    (folder / "run.sp").write_text(f"{title}\n.param vdd=3\n{rest}")
+    body, end = rest.rsplit(".end", 1)
+    (folder / "run.sp").write_text(f"{title}\n.param vdd=3\n{body}{extra}.end{end}")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr[-2000:]
     return folder
+
+
+@pytest.fixture(scope="module")
+def p1db_run(tmp_path_factory):
+    return run_p1db(tmp_path_factory.mktemp("p1db"))
+
+
+# signoff's --at puts the parameter after the deck
+@pytest.fixture(scope="module")
+def clip_run(tmp_path_factory):
+    return run_p1db(tmp_path_factory.mktemp("clip"), ".param clip_sweep=1\n")
 
 
 def stand_in_p1db():
@@ -134,3 +143,12 @@ def test_p1db_settles_longer_above_4_dbm(p1db_run):
     for name, level in levels_of(p1db_run):
         start = read_record(p1db_run / name).time[0]
         assert start == pytest.approx(80e-9 if level > 4 else 30e-9, abs=0.1e-9), f"{level:+g} dBm"
+
+
+def test_clip_sweep_goes_on_to_10_dbm(p1db_run, clip_run):
+    bench = [level for _, level in levels_of(p1db_run)]
+    levels = [level for _, level in levels_of(clip_run)]
+    assert levels[:len(bench)] == bench
+    rest = levels[len(bench):]
+    assert rest[0] == 2 * (bench[-1] // 2) + 2 and rest[-1] == 10
+    assert all(step == pytest.approx(2.0) for step in np.diff(rest))

@@ -50,3 +50,26 @@ weaker line from -119 to -125 dBV, so the deck now settles for 100 ns, and its r
 pass the check. The mixing benches settle for 30 ns. Their IM3 lines stood 25 dB or more
 over the same floor at every corner in the twotone records of a ``signoff sim`` run of the
 mended mixer (2026-12-24).
+
+V_BC row refused by its sign
+----------------------------
+The first full run with the row rf_headroom failed it at fast_hot, where the figure is
+-0.51 V. signoff refuses a negative figure against a maximum unless the bench declares it as
+printed, because such a figure is often a source current or an offset taken without abs. Here
+a negative V_BC is the intended reading (Q1 and Q4 reverse biased throughout), so the twotone
+bench now carries ``as_printed = ["rf_vbc_max_v"]``.
+
+Planted faults over the CI budget
+---------------------------------
+With the finer P1dB steps, ``make test`` took 40 min, against an aim of 30. The planted faults
+took 18 min of it, most of that in the p1db run of the straightened quad (17.8 min), which
+judged the fault by the function row. The circuit faults are now judged by conversion_tt,
+the conversion gain at tt from one 40 ns record, and the fault runs take under a minute. The
+function rows keep their gain from the p1db bench at every corner.
+
+Compression curve cut short
+---------------------------
+Once the p1db bench stopped at the bracketed 1 dB point, the datasheet's compression curve was
+refused, because it needs levels up to +10 dBm. The bench now takes ``clip_sweep=1``, which
+carries the sweep on from the next even level in 2 dB steps. Sign-off leaves it at 0, and
+``make datasheet`` sets it with ``--at``.

@@ -1,109 +1,0 @@
-klomixcore single-tone gain from -30 to +10 dBm
-.include $ROOT/spice/klomixcore.spice
-
-vcc vcc 0 {vdd}
-ven en 0 1.2
-xdut vcc 0 en rfin lop lon ifp ifn klomixcore
-
-* lo 800 MHz, 0.4 V peak-to-peak per pin from 50 ohm through 2 pF, from its mean
-vlop lo_p 0 pulse(-0.2 0.2 -30p 60p 60p 565p 1.25n)
-vlon lo_n 0 pulse(0.2 -0.2 -30p 60p 60p 565p 1.25n)
-rlop lo_p lop_c 50
-rlon lo_n lon_c 50
-xclop lop_c lop cap_cmim w=36.5u l=36.5u
-xclon lon_c lon cap_cmim w=36.5u l=36.5u
-
-* one 900 MHz tone behind the measurement's bias tee; its level is set per run below
-vtone tone 0 sin(0 0.02 900meg)
-rsrc tone drive 50
-cblock drive rfin 100p
-
-* if load
-rload ifp ifn 2k
-cload ifp ifn 2p
-
-.options method=gear
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-save v(ifp) v(ifn) v(rfin) i(vcc)
-
-* The levels of benches/p1db.sp up to its bracketed 1 dB point, so the curve gives the
-* bench's P1dB. The bench stops there, and this deck goes on in 2 dB steps from the next even
-* level to +10 dBm to show the clipped output.
-echo "" > p1db_levels.txt
-set level = -30
-set step = 2
-set refining = 0
-set reference = 0
-set done = 0
-let index = 0
-while index < 50
-  let level = $level
-  let amplitude = sqrt(8*50*exp(ln(10)*(level - 30)/10))
-  alter @vtone[sin] = [ 0 $&amplitude 900meg ]
-
-  let settle = 30n
-  if level > 4
-    let settle = 80n
-  end
-  let stop = settle + 10.1n
-  tran 2p $&stop $&settle 5p
-  let v_if = v(ifp) - v(ifn)
-  let v_rf = v(rfin)
-  let i_vcc = -i(vcc)
-
-  * gain estimate over the last 10 ns, as in the bench
-  wrdata p1db_$&index v_if v_rf i_vcc
-  linearize v_if v_rf
-  let inside = time ge (time[length(time) - 1] - 10n)
-  let weight = inside/mean(inside)
-  let if_cos = mean(weight*v_if*cos(2*pi*100meg*time))
-  let if_sin = mean(weight*v_if*sin(2*pi*100meg*time))
-  let rf_cos = mean(weight*v_rf*cos(2*pi*900meg*time))
-  let rf_sin = mean(weight*v_rf*sin(2*pi*900meg*time))
-  let gain = 10*log10((if_cos^2 + if_sin^2)/(rf_cos^2 + rf_sin^2))
-  let change = abs(gain - $reference)
-  let next = level + $step
-  let keep = 1
-  if level = -30
-    set reference = "$&gain"
-    let next = -14
-  else
-    if $refining = 0
-      if change >= 0.4
-        let keep = 0
-        let next = level - 1.5
-        set step = 0.5
-        set refining = 1
-      end
-    else
-      if $refining = 1
-        if change >= 1.2
-          let next = 2*floor(level/2) + 2
-          set step = 2
-          set refining = 2
-        end
-      end
-    end
-  end
-  if keep = 1
-    echo "p1db_$&index $&level" >> p1db_levels.txt
-  end
-  if next > 10.01
-    set done = 1
-  end
-  set level = "$&next"
-
-  destroy all
-  setplot const
-  let index = index + 1
-  if $done = 1
-    break
-  end
-end
-.endc
-.end
