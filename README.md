@@ -146,8 +146,8 @@ contacted substrate tie (p+ Activ with Cont and Metal1). It runs in `make layout
 CI, and LU.b stays open in signoff/pending as a 'tool:' row.
 
 CI (`.ci/run`) installs requirements.txt and runs `make test`, which prints the open items of
-signoff/pending before the sign-off runs. On a clean clone with an empty HOME it took 23 min
-39 s of wall time on 8 cores (2026-12-24, against an aim of 30 minutes). .ci/run exited 0:
+signoff/pending before the sign-off runs. On a clean clone with an empty HOME it took 22 min
+57 s of wall time on 8 cores (2026-12-24, against an aim of 30 minutes). .ci/run exited 0:
 rf_stage, quad and bias gave SIGNOFF PASS, if_out and lo_buffer SIGNOFF OPEN with their
 undrawn layouts open, and klomixcore SIGNOFF OPEN with only nf open. model_gain was met at
 every corner (0.02 to 0.13 dB), the own rows rf_headroom, iip3_load_1pf and iip3_load_4pf
