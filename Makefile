@@ -8,7 +8,7 @@ CROSSINGS := slow_cold_3v6,fast_hot_2v7,rc_wcs_fast_hot,rc_wcs_fast_cold,rc_bcs_
 
 MODEL := build/model/klomixcore.osdi
 
-.PHONY: setup tables layout pictures model area typical corners crossings test unit sweep-rz sweep-lo datasheet linearity
+.PHONY: setup tables layout wiring pictures model area typical corners crossings test unit sweep-rz sweep-lo datasheet linearity
 
 # python packages, installed once per change of the list
 setup: build/requirements.stamp
@@ -25,6 +25,12 @@ tables: setup
 layout: setup
 	$(PYTHON) layout/core.py $(DRAWN)
 	$(PYTHON) layout/latchup.py $(patsubst %,build/gds/%.gds,$(DRAWN))
+
+# the quad's emitter-node wiring from the extracted rf_stage and quad, held against its budget
+wiring: layout
+	$(SIGNOFF) extract signoff/rf_stage.toml rf_stage
+	$(SIGNOFF) extract signoff/quad.toml quad
+	$(PYTHON) layout/wiring.py build/extracted/rf_stage.spice build/extracted/quad.spice
 
 pictures: layout
 	$(PYTHON) layout/render.py $(DRAWN)
@@ -69,7 +75,7 @@ linearity: setup layout
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-test: unit layout $(MODEL)
+test: unit layout wiring $(MODEL)
 	@echo "open items (signoff/pending):"
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending
 	@for config in $(CONFIGS); do \

@@ -5,7 +5,7 @@ klomixcore is a double-balanced active receive mixer for 860 to 930 MHz on IHP S
 tee-padded micromixer input stage (R_Z = R_P = 20 ohm, I_Z = 650 uA at 27 C) feeds a
 four-HBT switching quad, whose collectors share a resistive load (R_L = 255 ohm under
 R_CM = 69 ohm) with a 1.53 pF IF filter, which puts the differential pole near 190 MHz.
-Emitter followers of 1.25 mA drive the IF pins. A delta-V_BE PTAT cell with start-up and
+Emitter followers of 1.4 mA drive the IF pins. A delta-V_BE PTAT cell with start-up and
 enable biases every block, and a limiting buffer with an open-loop common-mode law drives the
 quad from 173 ohm with a PTAT swing of about +-90 mV a side at 27 C. With EN low every block
 is off, the LO buffer's divider through a switch under its diode stack.
@@ -76,9 +76,11 @@ another load. EN at 1.2 V. Amplifier mode holds the quad with 0.4 V DC across LO
 Figures by corner
 -----------------
 
-Transistors, core extracted: ``signoff run signoff/klomixcore.toml`` (the CI run of
-2026-12-24), each row from the bench named in the architecture's bench table. IIP3 is read at
-the IF pins unless the row names the quad collectors (CP-CN).
+Transistors, core extracted: ``signoff run signoff/klomixcore.toml`` (the clean-clone CI run of
+2026-12-25), each row
+from the bench named in the architecture's bench table. IIP3 is read at the IF pins unless the
+row names the quad collectors (CP-CN). The LO feedthrough is a figure of the twotone bench,
+not a row of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -106,66 +108,66 @@ the IF pins unless the row names the quad collectors (CP-CN).
      - 57.1
    * - conversion gain, two tones (dB)
      - 3 to 10
-     - 8.45
-     - 8.35
-     - 6.69
-     - 9.24
      - 8.50
+     - 8.40
+     - 6.79
+     - 9.27
+     - 8.56
    * - IIP3 (dBm)
      - +5 or more
-     - +12.8
+     - +11.7
      - +9.3
-     - +10.0
-     - +11.8
-     - +17.9
+     - +14.6
+     - +10.6
+     - +12.5
    * - IIP3, 1 pF load (dBm)
      - +5 or more (own row)
-     - +11.4
-     - +9.1
-     - +9.1
+     - +14.1
+     - +10.2
+     - +15.8
      - +13.4
-     - +13.4
+     - +16.1
    * - IIP3, 4 pF load (dBm)
      - +5 or more (own row)
-     - +8.1
-     - +6.6
-     - +8.7
-     - +6.1
-     - +9.2
+     - +7.4
+     - +6.4
+     - +8.6
+     - +6.3
+     - +8.4
    * - IIP3 at the quad collectors, CP-CN (dBm)
      - +10 or more (target)
-     - +10.8
-     - +9.0
-     - +8.2
-     - +13.4
-     - +11.8
+     - +16.8
+     - +11.4
+     - +13.3
+     - +16.0
+     - +19.2
    * - input P1dB (dBm)
      - -6 or more
      - +0.8
      - -0.1
-     - +1.0
+     - +1.1
      - +1.6
      - +2.2
    * - amplifier-mode NF, estimate (dB)
      - 9 or less
-     - 9.27
-     - 8.61
-     - 10.58
+     - 9.26
+     - 8.60
+     - 10.57
      - 8.51
-     - 10.22
+     - 10.21
    * - supply current, LO running (mA)
      - 6 or less at tt
-     - 5.24
-     - 4.40
-     - 4.56
-     - 6.38
-     - 6.56
+     - 5.56
+     - 4.67
+     - 4.84
+     - 6.75
+     - 6.95
    * - start-up settling (us)
      - 5 or less
-     - 1.10
-     - 1.44
+     - 1.09
+     - 1.43
      - 1.30
-     - 0.88
+     - 0.87
      - 0.80
    * - IF output impedance peaking (dB)
      - 1 or less
@@ -177,8 +179,8 @@ the IF pins unless the row names the quad collectors (CP-CN).
    * - highest static HBT V_CE at 3.6 V, 125 C (V)
      - 1.5 or less
      - 1.379
-     - 1.388
-     - 1.388
+     - 1.387
+     - 1.387
      - 1.373
      - 1.373
    * - highest V_BC of Q1 and Q4, two tones (V)
@@ -190,51 +192,88 @@ the IF pins unless the row names the quad collectors (CP-CN).
      - -0.51
    * - supply current, EN low (uA)
      - 10 or less (own row)
-     - 1.22
+     - 1.40
      - 0.07
-     - 1.68
-     - 1.51
-     - 2.43
+     - 1.97
+     - 1.84
+     - 2.97
+   * - LO feedthrough at 800 MHz, v(IFP,IFN) (dBV)
+     -
+     - -80.1
+     - -82.7
+     - -73.5
+     - -88.9
+     - -78.2
 
 The V_CE row is run at 3.6 V and 125 C on each process corner, so slow_cold and slow_hot
-share one result, as do fast_cold and fast_hot. Conversion gain spreads 2.55 dB over the
+share one result, as do fast_cold and fast_hot. Conversion gain spreads 2.48 dB over the
 corners, within the project's goal of 3 dB. Under ten fixed mismatch seeds at tt the gain lies
-between 8.00 and 8.74 dB, IIP3 between +10.3 and +17.8 dBm and IIP3 at CP-CN between +9.9 and
-+11.5 dBm. The off current is the mean over the 0.5 us before EN rises.
+between 8.10 and 8.63 dB and IIP3 between +10.9 and +13.8 dBm. IIP3 at CP-CN lies between
++14.1 and +18.3 dBm at nine seeds; at the eighth the core's IM3 lines stood only 9.2 dB over
+the record's floor, under the 10 dB that the measure needs, so no core figure was printed for
+it (its IF figures, 8.43 dB and +12.1 dBm, were printed; doc/failures, Simulation set-up
+failures, A mismatch seed too linear to read at the quad collectors). The off current is the mean over the 0.5 us before EN rises.
 
-The stretch row of +9 dBm IIP3 at the IF pins is met at every corner. The target of +10 dBm
-at CP-CN (stretch row iip3_core) is met at tt, fast_cold and fast_hot and missed at slow_cold
-and slow_hot, and it stands among the open items. The 1 pF and 4 pF rows are there because
-the followers' own IM3 adds to the core's or cancels part of it depending on the load
-(Linearity of the core).
+The stretch row of +9 dBm IIP3 at the IF pins is met at every corner, lowest +9.27 dBm at
+slow_cold; the followers were raised from 1.25 to 1.4 mA for it, since with the redrawn core
+their own IM3 sets the IF pins' intercept (+8.84 dBm at slow_cold at 1.25 mA, core extracted, ``signoff sim
+signoff/klomixcore.toml twotone --corner tt,slow_hot,slow_cold,fast_hot,fast_cold --samples
+0``, 2026-12-25). The target of +10 dBm at CP-CN (stretch row iip3_core) is met at every
+corner. The 1 pF and 4 pF rows are there because the followers' own IM3 adds to the core's or
+cancels part of it depending on the load (Linearity of the core).
 
 Negative V_BC figures mean that Q1 and Q4 stay reverse biased over the whole two-tone record.
 The row's 0.45 V limit is the V_BC at which the held RF stage's IM3 has risen 1 dB (Linearity
 of the core, Q1's V_BC limit).
 
 S11 was also computed with 200 fF across RFIN, standing for a pad and its ESD protection
-(s11_pad_worst_db of the s11 bench). It reads -26.6, -25.1, -13.2, -15.0 and -21.8 dB at
+(s11_pad_worst_db of the s11 bench). It reads -26.6, -25.2, -13.2, -15.0 and -21.8 dB at
 the five corners. The pad costs 0.2 dB at slow_hot, the worst corner, and 7.5 dB of the deep
 match at tt, so the row keeps 3.2 dB of margin with the pad.
 
-The drawn core costs intercept at the quad collectors. From the schematic (``signoff sim
-signoff/klomixcore.toml twotone --schematic --corner tt,slow_hot,slow_cold`` on this circuit,
-Linearity of the core, What remains) IIP3 at CP-CN is +16.7, +12.6 and +11.6 dBm at tt,
-slow_hot and slow_cold, against +10.8, +8.2 and +9.0 dBm with the core extracted. At the IF
-pins the same run gives +11.3, +14.8 and +9.2 dBm, against +12.8, +10.0 and +9.3 dBm
-extracted, so there the layout's cost shows at slow_hot alone.
+The LO feedthrough at the IF pins lies between -73.5 dBV (slow_hot) and -89.0 dBV (fast_cold)
+with nominal devices, within 1 dB of the schematic's at every corner. Under the ten mismatch
+seeds at tt it rises to -49.4 to -70.0 dBV: the devices' mismatch, not the layout, sets it.
 
 The noise figure is an estimate from ``.noise`` with the quad held, because ngspice has no
 periodic noise analysis and its devices are silent in a transient. It misses the
 specification at tt, slow_hot and fast_hot. By the noise bench's split of the output noise
 power, 58 to 63 % comes from the RF stage (3 to 7 % from R_Z alone), 25 to 29 % from if_out
-(the IF load and followers) and 11 to 13 % from the source.
+(the IF load and followers) and 11 to 13 % from the source. The held estimate leaves out the
+quad's own switching noise: a review run of the noise bench at 15 DC LO states, weighted by
+the LO waveform at the quad bases, added 0.12 dB at tt and 0.17 dB at slow_hot to it, on the
+core before its redraw. That run is not a bench of the project and was not repeated, and its
+record does not say whether the core was extracted or simulated from its schematic.
+
+Schematic against drawn core
+----------------------------
+
+IIP3 in dBm with 2 pF on the IF pins. The schematic column is ``signoff sim
+signoff/klomixcore.toml twotone --schematic --corner tt,slow_hot,slow_cold,fast_hot,fast_cold
+--samples 0`` (2026-12-25, every block from its schematic with the route estimates); the
+extracted column is the sign-off run above (rf_stage, quad and bias extracted).
+
+========== =========== =========== ===== =========== ===========
+corner     CP-CN, sch. CP-CN, ext. loss  IF, sch.    IF, ext.
+========== =========== =========== ===== =========== ===========
+tt         +17.78      +16.84      0.95  +11.44      +11.69
+slow_hot   +15.90      +13.26      2.63  +13.33      +14.56
+slow_cold  +11.69      +11.36      0.34  +9.22       +9.27
+fast_hot   +18.42      +19.23      -0.81 +12.26      +12.48
+fast_cold  +16.12      +15.95      0.17  +10.40      +10.61
+========== =========== =========== ===== =========== ===========
+
+The drawn core costs under 1 dB of the collectors' intercept at four corners and 2.63 dB at
+slow_hot, where the RF stage's current is lowest. That is over the 1 dB that the layout aimed
+at; the npn13G2 cells' own metal on the emitter nodes accounts for 1.57 dB of it (Linearity of
+the core, The emitter nodes' wiring), and it stands among the open items. At the IF pins the
+drawn core reads as high as the schematic or higher at every corner.
 
 Blocks alone
 ------------
 
 Each drawn block is also signed off on its own (``signoff run signoff/BLOCK.toml``,
-2026-12-24). The block is simulated from its extracted layout and the rest of the mixer from
+2026-12-25). The block is simulated from its extracted layout and the rest of the mixer from
 schematics, at the three corners of that block's configuration. All three runs pass, DRC and
 LVS included.
 
@@ -257,10 +296,10 @@ LVS included.
      -
    * - quad, single-tone conversion gain at -30 dBm (dB)
      - 3 to 10
-     - 8.47
+     - 8.50
      -
-     - 6.72
-     - 9.25
+     - 6.80
+     - 9.27
      -
    * - bias, start-up settling (us)
      - 5 or less
@@ -268,13 +307,13 @@ LVS included.
      - 1.43
      -
      -
-     - 0.80
+     - 0.79
 
 Model against transistors
 -------------------------
 
-The model bench (row model_gain of ``signoff run signoff/klomixcore.toml``, the CI run of
-2026-12-24) measures the model's parameters on the transistors at each corner, then runs the
+The model bench (row model_gain of ``signoff run signoff/klomixcore.toml``, the same CI run)
+measures the model's parameters on the transistors at each corner, then runs the
 model and the transistors on the same -30 dBm tone. The model's IIP3 and P1dB come from the
 same two-tone and single-tone sweeps as the transistor benches, run on the model. The
 transistor columns of IIP3, P1dB and S11 repeat the table above.
@@ -291,53 +330,53 @@ transistor columns of IIP3, P1dB and S11 repeat the table above.
      - fast_hot
    * - conversion gain, one tone at -30 dBm (dB)
      - transistors
-     - 8.45
-     - 8.36
-     - 6.69
-     - 9.25
      - 8.50
+     - 8.41
+     - 6.79
+     - 9.27
+     - 8.56
    * -
      - model
-     - 8.36
-     - 8.23
-     - 6.68
-     - 9.11
-     - 8.44
+     - 8.40
+     - 8.26
+     - 6.73
+     - 9.14
+     - 8.48
    * - gain error, specification 0.5 or less (dB)
      - model
-     - 0.09
-     - 0.13
-     - 0.02
-     - 0.13
+     - 0.11
+     - 0.15
      - 0.06
+     - 0.13
+     - 0.08
    * - IIP3 (dBm)
      - transistors
-     - +12.8
+     - +11.7
      - +9.3
-     - +10.0
-     - +11.8
-     - +17.9
+     - +14.6
+     - +10.6
+     - +12.5
    * -
      - model
+     - +9.2
+     - +8.3
      - +9.0
-     - +8.1
-     - +8.6
-     - +11.9
-     - +11.2
+     - +10.2
+     - +11.8
    * - input P1dB (dBm)
      - transistors
      - +0.8
      - -0.1
-     - +1.0
+     - +1.1
      - +1.6
      - +2.2
    * -
      - model
+     - -0.6
+     - -1.5
      - -0.8
-     - -1.6
-     - -1.1
-     - +2.2
-     - +1.4
+     - +0.5
+     - +2.1
    * - S11, worst 860 to 930 MHz (dB)
      - transistors
      - -34.1
@@ -353,38 +392,38 @@ transistor columns of IIP3, P1dB and S11 repeat the table above.
      - -15.2
      - -23.5
 
-The model follows the conversion gain within 0.13 dB at every corner. It places the
-compression 0.8 to 2.1 dB early at four corners and 0.6 dB late at fast_cold, because it fits
-one cubic term to a clipping IF stage. Its IIP3 lies within 1.4 dB of the transistors' at
-slow_cold, slow_hot and fast_cold, and 3.8 dB (tt) and 6.8 dB (fast_hot) below it. The
-model's noise figure lies within 0.03 dB of the transistors' amplifier-mode estimate, since
-its noise source is taken from the same ``.noise`` run.
+The model follows the conversion gain within 0.15 dB at every corner. It places the
+compression 0.1 to 1.8 dB early, because it fits one cubic term to a clipping IF stage. Its
+IIP3 lies within 1.0 dB of the transistors' at slow_cold, fast_cold and fast_hot, and 2.5 dB
+(tt) and 5.6 dB (slow_hot) below it. The model's noise figure lies within 0.03 dB of the
+transistors' amplifier-mode estimate, since its noise source is taken from the same
+``.noise`` run.
 
 Curves
 ------
 
 Every curve is drawn by ``make datasheet`` (sweeps/datasheet.py) from the runs it makes with
-``signoff sim sweeps/datasheet.toml`` on the extracted core, 2026-12-24. The command of each
+``signoff sim sweeps/datasheet.toml`` on the extracted core, 2026-12-25. The command of each
 run is in build/datasheet/curves.json.
 
 .. image:: curve_compression.png
 
 Single-tone conversion gain and IF output against input power at tt. The levels are those of
 the p1db bench run with clip_sweep=1: its own steps up to the bracketed 1 dB point, then 2 dB
-steps to +10 dBm, which sign-off does not run. The gain holds within 0.05 dB up to -2 dBm and crosses 1 dB down at
-+0.78 dBm. The IF output is highest at +0.5 dBm in (-7.9 dBm). Past +1 dBm it falls instead of
-flattening, to -26.8 dBm at +6 dBm and -31.6 dBm at +8 dBm, and rises again to -23.3 dBm at
-+10 dBm.
+steps to +10 dBm, which sign-off does not run. The gain holds within 0.05 dB up to -6 dBm,
+rises by 0.10 dB at -2 dBm and crosses 1 dB down at +0.76 dBm. The IF output is highest at
++0.5 dBm in (-7.8 dBm). Past +1 dBm it falls instead of flattening, to -26.7 dBm at +6 dBm
+and -30.9 dBm at +8 dBm, and rises again to -21.1 dBm at +10 dBm.
 
 .. image:: curve_intercept.png
 
 Fundamental and IM3 against input power per tone at tt, two tones 900 and 905 MHz. Lines of
-slope 1 and 3 fitted from -35 to -25 dBm cross at +11.7 dBm (output +4.1 dBm into 2 kohm),
-and the specification's single level of -25 dBm gives +12.8 dBm. The IM3 does not follow
-slope 3. Its slope is about 1.8 from -40 to -30 dBm, 2.6 to 2.9 from -30 to -15 dBm and 3.5
-from -15 to -10 dBm, so the intercept read at one level is +6.7 dBm at -40 dBm, +9.8 dBm at
--35 dBm and +12.5 to +14.6 dBm from -30 to -10 dBm. The IM3 lines stand at least 19 dB above
-the record's floor at every level.
+slope 1 and 3 fitted from -35 to -25 dBm cross at +10.7 dBm (output +3.2 dBm into 2 kohm),
+and the specification's single level of -25 dBm gives +11.7 dBm. The IM3 does not follow
+slope 3. Its slope is about 1.9 from -40 to -35 dBm, 2.1 from -35 to -30 dBm, 2.8 to 2.9
+from -30 to -15 dBm and 3.4 from -15 to -10 dBm, so the intercept read at one level is
++6.2 dBm at -40 dBm, +9.1 dBm at -35 dBm and +11.3 to +12.9 dBm from -30 to -10 dBm. The
+IM3 lines stand at least 17 dB above the record's floor at every level (17.7 dB at -40 dBm).
 
 .. image:: curve_s11.png
 
@@ -394,9 +433,9 @@ S11 against frequency at the five corners, quad held. Worst in band, at 930 MHz 
 .. image:: curve_noise.png
 
 Amplifier-mode noise figure against frequency, an estimate from ``.noise`` with the quad
-held. At 100 MHz it reads 9.26, 8.60, 10.55, 8.51 and 10.21 dB at the five corners. Above
+held. At 100 MHz it reads 9.25, 8.59, 10.54, 8.51 and 10.20 dB at the five corners. Above
 the IF pole the filter attenuates the signal and the estimate rises, a loss that mixing does
-not have. It is 1 dB above its 100 MHz value at 290 MHz at slow_hot and at 410 to 710 MHz
+not have. It is 1 dB above its 100 MHz value at 300 MHz at slow_hot and at 420 to 730 MHz
 at the other corners.
 
 .. image:: curve_lo_amplitude.png
@@ -412,31 +451,31 @@ LO amplitude
 ------------
 
 Conversion gain and IIP3 against the LO level, two tones of -25 dBm, transistors with the
-core extracted and the model beside each point (``make sweep-lo``, 2026-12-24). Every point
+core extracted and the model beside each point (``make sweep-lo``, 2026-12-25). Every point
 and its run are listed in the LO-amplitude sweep document. The level is the peak-to-peak
 swing of each LO source, 0.4 V in every other figure here.
 
 ================ ======= ======= ======= ======= ======= ======= =======
 LO (V pp)        0.1     0.2     0.3     0.4     0.5     0.6     0.8
 ================ ======= ======= ======= ======= ======= ======= =======
-tt gain          8.32    8.44    8.44    8.45    8.45    8.45    8.45
-tt IIP3          +8.8    +11.7   +12.4   +12.8   +13.0   +13.1   +12.8
-tt model         +9.2    +9.0    +9.0    +9.0    +9.0    +9.0    +9.0
-slow_cold gain   8.26    8.34    8.35    8.35    8.35    8.36    8.36
-slow_cold IIP3   +6.5    +8.8    +9.2    +9.3    +9.4    +9.3    +9.2
-slow_cold model  +8.3    +8.1    +8.1    +8.1    +8.1    +8.1    +8.1
+tt gain          8.37    8.49    8.50    8.50    8.50    8.50    8.50
+tt IIP3          +9.9    +10.6   +11.0   +11.7   +12.0   +12.1   +12.1
+tt model         +9.4    +9.2    +9.2    +9.2    +9.2    +9.2    +9.2
+slow_cold gain   8.31    8.39    8.40    8.40    8.40    8.40    8.40
+slow_cold IIP3   +7.3    +8.4    +8.9    +9.3    +9.4    +9.4    +9.3
+slow_cold model  +8.5    +8.3    +8.3    +8.3    +8.3    +8.3    +8.3
 ================ ======= ======= ======= ======= ======= ======= =======
 
 Gain is in dB and IIP3 in dBm, and the model rows give the model's IIP3. From 0.2 to 0.8 V
 the limiting buffer holds the gain within 0.02 dB, and at 0.1 V it lies 0.13 dB (tt) and
-0.09 dB (slow_cold) below its value at 0.4 V. The model's gain lies 0.09 to 0.13 dB below the
-transistors' from 0.2 V up and 0.21 to 0.27 dB below at 0.1 V. IIP3 rises from 0.1 V by
-4.4 dB at tt, to its highest at 0.6 V, and by 2.9 dB at slow_cold, to its highest at 0.5 V,
-and it falls by 0.3 and 0.2 dB from there to 0.8 V. Every point meets the gain and IIP3 rows.
-At slow_cold the benches' 0.4 V leaves 4.3 dB of IIP3 margin over the specification, and
-0.1 V leaves 1.5 dB. The model holds its only cubic term in the IF stage, so its IIP3 moves by
-0.3 dB at most over the sweep. The LO-dependent part of the transistors' distortion is not in
-the model, and the model's IIP3 is off by up to 4.1 dB (tt, 0.6 V).
+0.09 dB (slow_cold) below its value at 0.4 V. The model's gain lies 0.10 to 0.15 dB below the
+transistors' from 0.2 V up and 0.23 to 0.29 dB below at 0.1 V. IIP3 rises from 0.1 V by
+2.2 dB at tt, to its highest at 0.6 V, and by 2.1 dB at slow_cold, to its highest at 0.6 V,
+and at slow_cold it falls by 0.15 dB from there to 0.8 V. Every point meets the gain and IIP3
+rows. At slow_cold the benches' 0.4 V leaves 4.3 dB of IIP3 margin over the specification,
+and 0.1 V leaves 2.3 dB. The model holds its only cubic term in the IF stage, so its IIP3
+moves by 0.3 dB at most over the sweep. The LO-dependent part of the transistors'
+distortion is not in the model, and the model's IIP3 is off by up to 2.9 dB (tt, 0.8 V).
 
 Model
 -----
@@ -491,8 +530,8 @@ k3                           amplifier-mode single tone at 100 MHz, -30 to +3 dB
                              1 dB compressed, then k3 = a3 follower_gain^2 / a1^3
 ============================ =====================================================================
 
-Parameters by corner, from the model bench of the same CI run (core extracted). The model
-stage of ``make sweep-lo`` (2026-12-24) measured the same values at tt and slow_cold.
+Parameters by corner, from the model bench of the same sign-off run (core extracted). The model
+stage of ``make sweep-lo`` (2026-12-25) measured the same values at tt and slow_cold.
 
 .. list-table::
    :header-rows: 1
@@ -522,23 +561,23 @@ stage of ``make sweep-lo`` (2026-12-24) measured the same values at tt and slow_
      - 347
      - 572
    * - follower_gain
-     - 0.970
-     - 0.969
-     - 0.958
-     - 0.979
-     - 0.970
+     - 0.972
+     - 0.971
+     - 0.961
+     - 0.981
+     - 0.973
    * - pole (MHz)
-     - 182
      - 183
-     - 111
-     - 298
-     - 179
+     - 185
+     - 112
+     - 300
+     - 181
    * - k3 (1/V^2)
-     - -0.220
-     - -0.305
-     - -0.241
-     - -0.142
-     - -0.118
+     - -0.210
+     - -0.290
+     - -0.221
+     - -0.206
+     - -0.102
    * - vsw (mV)
      - 65.3
      - 54.0
@@ -548,21 +587,21 @@ stage of ``make sweep-lo`` (2026-12-24) measured the same values at tt and slow_
    * - lo_gain
      - 1.71
      - 1.47
-     - 1.77
+     - 1.78
      - 1.67
      - 1.96
    * - lo_amplitude (V)
      - 0.180
      - 0.136
      - 0.231
-     - 0.146
+     - 0.148
      - 0.249
    * - rlo (kohm)
-     - 5.29
+     - 5.30
      - 4.89
-     - 6.74
+     - 6.75
      - 3.83
-     - 5.87
+     - 5.88
    * - clo (fF)
      - 58.3
      - 58.3
@@ -578,15 +617,15 @@ stage of ``make sweep-lo`` (2026-12-24) measured the same values at tt and slow_
    * - vocm (V)
      - 1.92
      - 1.62
-     - 1.64
+     - 1.63
      - 2.52
      - 2.52
    * - idd, quad held (mA)
-     - 5.22
-     - 4.36
-     - 4.54
-     - 6.34
-     - 6.54
+     - 5.53
+     - 4.63
+     - 4.82
+     - 6.72
+     - 6.92
    * - noise_density (nV/rtHz)
      - 1.23
      - 1.08
@@ -599,7 +638,7 @@ ideal pair. The difference was not traced to its parts. The LO buffer's small-si
 from the pins to the quad bases is 1.5 to 2.0 at 800 MHz, and it limits at lo_amplitude, 2.5
 to 3.0 times vsw, where tanh(lo_amplitude / vsw) is within 1.3 % of 1 at every corner. The
 pole, measured with the 2 kohm and 2 pF load in place, is lowest where rl is highest, at
-111 MHz at slow_hot, close to the 100 MHz IF.
+112 MHz at slow_hot, close to the 100 MHz IF.
 
 The model leaves out what its bench does not measure: the IF stage's output impedance (the
 measured gain includes the 2 kohm and 2 pF load), LO feedthrough and the LO's own
@@ -609,8 +648,8 @@ temperature other than through the corner's parameters.
 Design figures
 --------------
 
-Transistors, core extracted, from the project's own printed figures of the same CI run
-(``signoff run signoff/klomixcore.toml``, 2026-12-24): iz_ua and lob_hold_v of the s11 bench,
+Transistors, core extracted, from the project's own printed figures of the same sign-off run
+(``signoff run signoff/klomixcore.toml``, the CI run of 2026-12-25): iz_ua and lob_hold_v of the s11 bench,
 vce_peak_v and follower_min_ma of the twotone bench, quad_vce_min_v and rf_vce_min_v of the
 p1db bench, nf_900mhz_db of the noise bench and vce_max_cold_v of the op bench.
 
@@ -642,49 +681,82 @@ p1db bench, nf_900mhz_db of the noise bench and vce_max_cold_v of the op bench.
      - 1.33
      - 1.43
    * - lowest follower current, two tones (mA)
-     - 0.97
-     - 0.77
-     - 0.94
-     - 1.05
-     - 1.25
+     - 1.11
+     - 0.89
+     - 1.07
+     - 1.23
+     - 1.43
    * - lowest quad V_CE at -6 dBm (V)
-     - 0.52
-     - 0.50
-     - 0.50
+     - 0.51
+     - 0.49
+     - 0.49
      - 0.68
      - 0.67
    * - NF at 900 MHz, amplifier mode (dB)
-     - 12.53
-     - 12.30
-     - 16.44
-     - 10.06
-     - 13.14
+     - 12.41
+     - 12.20
+     - 16.25
+     - 9.99
+     - 13.01
 
 At 3.6 V and -40 C the highest static V_CE is 1.305 to 1.313 V. At -6 dBm the RF stage's
-lowest V_CE (Q1 and Q4) is 0.75, 0.49, 0.45, 1.26 and 1.18 V at the five corners. The quad's
+lowest V_CE (Q1 and Q4) is 0.76, 0.50, 0.46, 1.27 and 1.18 V at the five corners. The quad's
 lowest V_CE is the own row quad_headroom, 0.3 V or more, met at every corner. The NF at
 900 MHz equals the noise curve's value there, well above the IF pole.
+
+Layout
+------
+
+rf_stage lies in two rows facing a channel that holds the quad. The ten Q1 units sit in the
+middle of the upper row and send IOP down into the channel on one Metal3 bus; the ten Q4
+units sit in the middle of the lower row and send ION up on another, so the two emitter
+nodes never run side by side. The Q2/Q3 mirror fills both rows' flanks in common centroid,
+with tied dummies at the row ends. The quad is a 4 x 4 array with one emitter net a column
+(IOP on the outer two, ION on the inner two) on Metal4, crossing the Metal3 collector and base
+tracks at right angles, strapped above (IOP) and below (ION) where rf_stage's buses meet it.
+The IOP and ION routes between the two cells are short stubs, estimated in
+spice/klomixcore.spice as 0.2 and 0.3 fF from the distance between the quad's straps and
+rf_stage's buses (2.1 and 3.9 um of 0.4 um Metal3, 0.067 fF/um with the kit's extraction
+coefficients) and one via stack each.
+
+Wiring of the emitter nodes, ``make wiring`` (layout/wiring.py on the cells that ``signoff
+extract`` draws out of the layout, capacitance only), 2026-12-25:
+
+========= ============= ============= ============== ===========
+net       rf_stage (fF) quad (fF)     route (fF)     total (fF)
+========= ============= ============= ============== ===========
+IOP       8.29          10.38         0.2 (est.)     18.87
+ION       8.33          8.48          0.3 (est.)     17.11
+========= ============= ============= ============== ===========
+
+Of these, 5.93 and 5.73 fF (rf_stage) and 5.72 and 3.99 fF (quad) go to ground, 2.36 fF
+from ION to C3 in rf_stage, and 0.64 fF between IOP and ION, all in the quad. Each of the
+quad's collectors couples 0.92 to 0.95 fF to each emitter node. The layout's budget is
+37 fF a node (14 fF the target), under 7 fF IOP-ION and under 1 fF a collector-emitter
+pair: all but the 14 fF target are met. About 9 fF a node is the npn13G2 cells' own metal,
+which no drawing of the wiring removes (Linearity of the core, The emitter nodes' wiring).
 
 Area
 ----
 
-Drawn blocks, from LVS (``CELL.area_um2`` of ``signoff run signoff/BLOCK.toml``, 2026-12-24).
+Drawn blocks, from LVS (``CELL.area_um2`` of ``signoff run signoff/BLOCK.toml``, 2026-12-25).
 if_out and lo_buffer are not drawn: their rows are estimates from their schematics, the sum
 of their devices' footprints (``make area``, layout/estimate.py, which adds the kit's heads
 and enclosures to each device and no wiring or spacing). The same sum for the drawn blocks
-shows what wiring and spacing added there, a factor of 1.40 to 3.34, and the estimated
+shows what wiring and spacing added there, a factor of 1.57 to 3.34, and the estimated
 outlines of if_out and lo_buffer use that range.
 
 ============ ============== ================== ==========================================
 block        devices (um2)  drawn (um2)        outline
 ============ ============== ================== ==========================================
-rf_stage     30437          42506              356 x 119 um, from LVS
-quad         762            1115               30 x 37 um, from LVS
+rf_stage     30437          55435              384 x 144 um, from LVS
+quad         762            1200               36 x 34 um, from LVS
 bias         1920           6416               130 x 50 um, from LVS
-if_out       3714           5200 to 12400      estimate, not drawn
-lo_buffer    2148           3000 to 7200       estimate, not drawn
+if_out       3876           6100 to 12900      estimate, not drawn
+lo_buffer    2148           3400 to 7200       estimate, not drawn
 ============ ============== ================== ==========================================
 
-The RF stage's six decoupling capacitors (40 pF) take about 27,600 um2 of it. The five
-blocks come to an estimated 58,000 to 70,000 um2 before the routes between them and the
+The RF stage's six decoupling capacitors (40 pF) hold 26,600 um2 of MIM in it; its two rows
+around the quad's channel cost 12,900 um2 over the one-row form that it replaced. The five
+blocks come to an estimated 73,000 to 83,000 um2 before the routes between them and the
 pads.

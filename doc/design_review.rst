@@ -212,7 +212,8 @@ row names another run. The runs that located the IM3 source are in doc/linearity
      - CP-CN +10.79 dBm at tt, +11.80 fast_hot, +13.36 fast_cold; target missed at slow_hot
        (+8.24) and slow_cold (+8.97), open in signoff/pending. IF pins at least +9.33 dBm
        with 2 pF (stretch met everywhere), +9.05 with 1 pF and +6.10 with 4 pF
-       (fast_cold).
+       (fast_cold). Since the redraw of case 28 the target is met at every corner, and
+       the item has left signoff/pending.
    * - 17
      - Q1 and Q4 sat at V_BC = -0.10 V and went 32 mV forward on the LO-crossing dips, and
        the plan's 0 V target cannot hold at 2.7 V and -40 C (Design review of the plan, Second phase, case 12).
@@ -310,4 +311,58 @@ row names another run. The runs that located the IM3 source are in doc/linearity
      - Minor; the levers' order.
      - R_Z = R_P first, then K, then R_L at the gain ceiling.
      - Not built yet: the nf attempt records 4 and on.
+     - Open.
+
+Review of the emitter-node wiring
+---------------------------------
+
+These cases are the findings of a review of the drawn core's lost intercept and of the
+plan's third phase (Design review of the plan, section Third phase), with what covers each.
+The runs are in doc/linearity.rst (Linearity of the core, The emitter nodes' wiring).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 22 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 28
+     - The drawn core lost 5.9 dB of its intercept at CP-CN at tt and 4.4 dB at slow_hot.
+       The extracted cells carried about 93 fF on IOP and 84 fF on ION, 44 fF IOP-ION;
+       the same capacitors lumped into the schematic gave the extracted figure.
+     - Blocked the core's +10 dBm target at slow_hot and slow_cold.
+     - rf_stage redrawn in two rows around a channel that holds the quad, IOP and ION on
+       their own buses; the quad as a 4 x 4 array with one emitter net a column. Route
+       estimates from the cells' pin positions.
+     - ``make wiring`` (in ``make test``) prints the IOP/ION totals from the extracted
+       cells; twotone prints iip3_core_dbm (stretch row iip3_core) and
+       lo_feedthrough_dbv at every corner; own item iip3_core_layout_loss.
+     - Wiring IOP 18.87 fF, ION 17.11 fF, IOP-ION 0.64 fF, quad collector-emitter
+       couplings 0.92 to 0.95 fF. CP-CN at least +11.36 dBm extracted (slow_cold): target
+       met. Loss 0.95 dB at tt, 2.63 dB at slow_hot against a 1 dB bound, of which 1.57 dB
+       is the device cells' own metal; open after three attempts.
+   * - 29
+     - The held noise estimate leaves out the quad's switching noise: with the LO's small
+       swing each pair spends part of the period in its linear region.
+     - Minor; nf is estimated low.
+     - None: a larger swing or a stiffer LO source buys under 0.1 dB of noise figure and
+       costs 1 to 7 dB of the core's intercept, so the LO stays as it is.
+     - A review run of the noise bench at 15 DC LO states, weighted by the LO waveform at
+       the quad bases, before the redraw. It is not a bench of the project and was not
+       repeated on the redrawn core; its record does not say whether the core was
+       extracted or simulated from its schematic.
+     - Adds 0.12 dB (tt) and 0.17 dB (slow_hot) to the held estimate. The nf row keeps
+       the held estimate; the figure is stated beside it in the datasheet.
+   * - 30
+     - Design review of the plan, Third phase, case 19: no extraction sees the routes
+       between the blocks, where the quad's collectors pass the IOP/ION buses in the top
+       cell.
+     - Margin at risk, unseen.
+     - Draw the whole mixer as one top cell and run every row on its extraction.
+     - Not built yet: the later top cell (signoff/top.limits.toml, item ``top`` in
+       signoff/pending). Until then the routes are estimates in spice/klomixcore.spice.
      - Open.

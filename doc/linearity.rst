@@ -20,8 +20,9 @@ The core intercept of +10 dBm is a target, printed by the stretch row ``iip3_cor
 Results
 -------
 
-Figures from the CI run of 2026-12-24 on a clean clone (``signoff run
-signoff/klomixcore.toml``), with rf_stage, quad and bias extracted and if_out and lo_buffer simulated from
+Figures from ``signoff run signoff/klomixcore.toml`` (the clean-clone CI run of 2026-12-25),
+with rf_stage, quad and
+bias extracted and if_out and lo_buffer simulated from
 their schematics. IIP3 in dBm from two tones of -25 dBm at 900 and 905 MHz; V_BC is the
 highest of Q1 and Q4 over the two-tone record; the quad's V_CE is the lowest over the
 -6 dBm record of the p1db bench.
@@ -37,45 +38,46 @@ highest of Q1 and Q4 over the two-tone record; the quad's V_CE is the lowest ove
      - Q1, Q4 V_BC
      - quad V_CE
    * - tt
-     - +12.81
-     - +11.43
-     - +8.07
-     - +10.79
+     - +11.69
+     - +14.09
+     - +7.42
+     - +16.84
      - +0.02 V
-     - 0.52 V
+     - 0.51 V
    * - slow_hot
-     - +10.00
-     - +9.08
-     - +8.69
-     - +8.24
+     - +14.56
+     - +15.75
+     - +8.59
+     - +13.26
      - +0.22 V
-     - 0.50 V
+     - 0.49 V
    * - slow_cold
-     - +9.33
-     - +9.05
-     - +6.61
-     - +8.97
+     - +9.27
+     - +10.22
+     - +6.39
+     - +11.36
      - +0.34 V
-     - 0.50 V
+     - 0.49 V
    * - fast_hot
-     - +17.93
-     - +13.35
-     - +9.24
-     - +11.80
+     - +12.48
+     - +16.08
+     - +8.36
+     - +19.23
      - -0.51 V
      - 0.67 V
    * - fast_cold
-     - +11.80
-     - +13.38
-     - +6.10
-     - +13.36
+     - +10.61
+     - +13.41
+     - +6.26
+     - +15.95
      - -0.42 V
      - 0.68 V
 
 Every locked row but the noise figure is met, and so are the own rows ``rf_headroom``,
 ``iip3_load_1pf`` and ``iip3_load_4pf``. The stretch row (+9 dBm at the IF pins with 2 pF)
-is met at every corner. The target of +10 dBm at CP-CN is met at tt, fast_hot and fast_cold
-and missed at slow_hot (+8.24 dBm) and slow_cold (+8.97 dBm); it stands in signoff/pending.
+is met at every corner, and so is the target of +10 dBm at CP-CN, lowest +11.36 dBm at
+slow_cold. The core was redrawn around short emitter nodes and the followers raised to
+1.4 mA for these figures (The emitter nodes' wiring, below).
 
 Where the IM3 comes from
 ------------------------
@@ -189,13 +191,76 @@ is the V_BC at which the held stage's IM3 has risen 1 dB (its IIP3 fallen 0.5 dB
 The onset follows the junction's forward voltage, so the hot end sets the row: 0.45 V at
 every corner, 0.48 V rounded down. These runs were made on the mended mixer.
 
+The emitter nodes' wiring
+-------------------------
+
+Before the redraw, ``signoff sim signoff/klomixcore.toml twotone --schematic --corner
+tt,slow_hot,slow_cold`` read +16.67, +12.64 and +11.60 dBm at CP-CN from the schematic,
+against +10.79, +8.24 and +8.97 dBm with rf_stage, quad and bias extracted. The extracted
+cells then carried about 93 fF on IOP and 84 fF on ION, 44 fF of it between the two. Put
+into the schematic as lumped capacitors, that wiring gave the extracted figure, so the
+drawn core's loss was the emitter nodes' wiring, as the mechanism above predicts: their
+slew sets the time spent in each dip.
+
+rf_stage was redrawn in two rows around a channel that holds the quad, with IOP leaving the
+upper row and ION the lower, each on its own Metal3 bus and never side by side; the quad
+became a 4 x 4 array with one emitter net a column on Metal4, crossing the collector and
+base tracks at right angles. The IOP/ION routes between the two cells fell to 0.2 and
+0.3 fF. ``make wiring`` prints the totals from the cells that ``signoff extract`` drew out
+of the layout: IOP 18.87 fF, ION 17.11 fF, IOP-ION 0.64 fF, each quad collector-emitter
+coupling 0.92 to 0.95 fF (the datasheet's layout notes hold the breakdown).
+
+The redrawn core, from ``signoff sim signoff/klomixcore.toml twotone --corner
+tt,slow_hot,slow_cold,fast_hot,fast_cold --samples 0``, extracted and with ``--schematic``
+(2026-12-25, followers still at 1.25 mA), IIP3 in dBm at CP-CN with 2 pF on the IF pins:
+
+========== ========= ========= =====
+corner     schematic extracted loss
+========== ========= ========= =====
+tt         +17.79    +16.83    0.96
+slow_hot   +15.91    +13.27    2.64
+slow_cold  +11.69    +11.36    0.33
+fast_hot   +18.41    +19.21    -0.80
+fast_cold  +16.13    +15.96    0.17
+========== ========= ========= =====
+
+The +10 dBm target holds at every corner with the core extracted. The drawn core now costs
+under 1 dB at tt but 2.64 dB at slow_hot, where the RF stage's current is lowest and the
+emitter nodes slew slowest. With the followers at 1.4 mA (below) the sign-off run reads the
+same within 0.01 dB at CP-CN (the Results table).
+
+The more linear core moved the IF pins' weakest corner. The extracted runs above read +10.94, +13.67,
++8.84, +11.79 and +9.88 dBm at the IF pins with 2 pF at tt, slow_hot, slow_cold, fast_hot
+and fast_cold, so the stretch row missed +9 dBm at slow_cold; before the redraw it read
++9.33 dBm there, the followers' IM3 then cancelling part of the core's. With 4 pF fast_cold
+read +5.40 dBm against the 5 dBm row. The followers' own IM3 falls with their current, so
+their sinks were raised from 25 to 28 units a side, 1.25 to 1.4 mA: ``signoff sim
+signoff/klomixcore.toml twotone --corner tt,slow_cold,fast_cold --samples 0`` on that change,
+core extracted (2026-12-25), read +11.69, +9.27 and +10.61 dBm with 2 pF and +7.42, +6.39 and +6.26 dBm with
+4 pF, for 0.32 mA more supply at tt (5.56 mA against the 6 mA row).
+
+Where the 2.64 dB at slow_hot goes was found by hand runs of the twotone bench's schematic
+deck at slow_hot (followers at 1.25 mA), with the redrawn cells' extracted couplings on IOP
+and ION added as lumped capacitors; the decks were not kept. All of them together read
++12.84 dBm, against +13.27 dBm extracted and +15.91 dBm from the schematic. Added one group at a time: the
+couplings to ground and to quiet nodes cost 2.4 dB, those to the LO buses
+0.32 dB, the quad's collector-emitter couplings 0.51 dB and IOP-ION 0.10 dB. The
+ground-like group is mostly the device cells' own metal. A further run, the schematic with
+only the npn13G2 cells' own metal on IOP and ION (1.5 fF from IOP to Q1's emitter nodes and
+from ION to C3, 4.95 fF from each to ground, 0.6 fF from each to each of LOBP, LOBN, CP and
+CN: about 9 fF a node), read +14.34 dBm at slow_hot and +17.74 dBm at tt: 1.57 dB and 0.05 dB
+under the schematic. No drawing of the wiring removes that metal, so the 1 dB bound on the
+drawn core's loss at slow_hot is out of reach by layout; the wiring beyond the devices
+costs 1.07 dB there.
+
+Two more forms were tried and dropped (doc/failures, iip3_core, attempts 2 and 3): rf_stage's
+buses straight over the collector strips raised the wiring, and a quad without its Metal4
+straps saved 1.4 fF on IOP and 0.4 fF on ION but moved the intercept by 0.2 dB or less.
+
 What remains
 ------------
 
-The drawn core costs intercept. ``signoff sim signoff/klomixcore.toml twotone --schematic
---corner tt,slow_hot,slow_cold`` on the mended mixer read +16.67, +12.64 and +11.60 dBm at
-CP-CN from the schematic, against +10.79, +8.24 and +8.97 dBm with rf_stage, quad and bias
-extracted. The mechanism above makes the capacitance of the emitter nodes IOP and ION the
-likely cause, since their slew sets the time spent in each dip; this was not isolated by a
-run. The +10 dBm target at slow_hot and slow_cold is left for the redraw of the core, where
-those nodes can be kept short. The output rows hold at every corner in the meantime.
+The core's +10 dBm target is met at every corner extracted. The drawn core's loss at
+slow_hot, 2.63 dB in the sign-off run against the 1 dB bound, stands in signoff/pending with the three attempt
+records. The wiring between the blocks is still an estimate until the whole mixer is drawn
+as one top cell; its extraction will show the routes that no block extraction sees.

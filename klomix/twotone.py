@@ -14,6 +14,7 @@ SOURCE_OHMS = 50.0
 RF_TONES = (900e6, 905e6)
 IF_TONES = (100e6, 105e6)
 IM3_LINES = (95e6, 110e6)
+LO_FREQUENCY = 800e6
 FLOOR_BAND = (5e6, 400e6)
 FLOOR_GRID = 5e6
 FLOOR_MARGIN_DB = 10.0
@@ -57,6 +58,10 @@ def source_levels(frame, level_dbm):
     return levels
 
 
+class FloorError(ExtractionError):
+    """IM3 lines too close to the record's floor to be read."""
+
+
 def floor_dbv(frame, name, tones=IF_TONES, im3=IM3_LINES, band=FLOOR_BAND):
     """Median of the 5 MHz grid of a column across band, the tones and IM3 lines left out."""
     lines = frame.spectrum(name)
@@ -85,7 +90,7 @@ def products(frame, name, tones=IF_TONES, im3=IM3_LINES, band=FLOOR_BAND):
     for frequency in im3:
         margin = levels[frequency] - floor
         if not margin >= FLOOR_MARGIN_DB:
-            raise ExtractionError(
+            raise FloorError(
                 f"{frame.source}: the {name} IM3 line at {_mhz(frequency)} stands {margin:.1f} dB above the "
                 f"floor of {floor:.1f} dBV ({band[0] / 1e6:g} to {band[1] / 1e6:g} MHz median), "
                 f"at least {FLOOR_MARGIN_DB:g} dB needed")
@@ -124,10 +129,13 @@ def measure(record, level_dbm=TONE_LEVEL_DBM, period=TWO_TONE_PERIOD):
         raise ExtractionError(
             f"{record.source}: mean supply current is {idd * 1e3:.4g} mA, must be positive (current drawn from VCC)")
 
+    # lo feedthrough at the if pins, which shows how well the layout keeps the quad balanced
+    (feedthrough,) = _lines(frame, "v_if", (LO_FREQUENCY,)).values()
+
     levels = {f"p_if{frequency / 1e6:g}_dbv": output[frequency] for frequency in IF_TONES + IM3_LINES}
     levels.update({f"p_rf{frequency / 1e6:g}_dbv": rf[frequency] for frequency in RF_TONES})
     levels.update({f"p_src{frequency / 1e6:g}_dbm": sources[frequency] for frequency in RF_TONES})
-    return {"gain_db": gain, "iip3_dbm": iip3, "idd_ma": idd * 1e3, **levels}
+    return {"gain_db": gain, "iip3_dbm": iip3, "idd_ma": idd * 1e3, "lo_feedthrough_dbv": feedthrough, **levels}
 
 
 def measure_core(record, level_dbm=TONE_LEVEL_DBM, period=TWO_TONE_PERIOD):
@@ -147,9 +155,26 @@ def measure_held(record, level_dbm=TONE_LEVEL_DBM, period=TWO_TONE_PERIOD):
             "iip3_held_dbm": intercept_dbm(core, input_dbm, RF_TONES, HELD_IM3_LINES)}
 
 
+def measure_all(record):
+    """The IF figures and, where its IM3 lines clear the floor, the core's; and a note.
+
+    A core so linear that its IM3 lines sink into the record's floor has no figure to give:
+    gain_core_db and iip3_core_dbm are then left out, so that a row judging them at that run
+    finds no value and fails, and the note says why. Any other refusal stands.
+    """
+    figures = measure(record)
+    try:
+        figures.update(measure_core(record))
+    except FloorError as error:
+        return figures, f"no core figures: {error}"
+    return figures, None
+
+
 def _main(folder):
-    record = read_record(folder / RECORD_FILE, RECORD_COLUMNS)
-    print_figures({**measure(record), **measure_core(record)})
+    figures, note = measure_all(read_record(folder / RECORD_FILE, RECORD_COLUMNS))
+    print_figures(figures)
+    if note:
+        print(f"klomix.twotone: {note}", file=sys.stderr)
 
 
 def _main_held(folder):

@@ -30,9 +30,11 @@ xqfnd VCC CN IFN GND npn13G2 Nx=1
 * sink reference, one 50 uA unit
 xmref IBIF IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 
-* sinks, 25 units a side for 1.25 mA
+* sinks, 28 units a side for 1.4 mA
 * the current is set by intermodulation, not by the load: at 1 mA the followers' own
-* distortion of the 1.7 GHz sum products held IIP3 to +5.4 dBm at fast_cold
+* distortion of the 1.7 GHz sum products held IIP3 to +5.4 dBm at fast_cold, and with the
+* core redrawn (+11.4 dBm at CP-CN, slow_cold) 1.25 mA held the IF pins to +8.8 dBm there
+* with 2 pF; 1.4 mA gives +9.3 dBm for 0.3 mA more supply
 xmsp01 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 xmsp02 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 xmsp03 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
@@ -58,6 +60,9 @@ xmsp22 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.
 xmsp23 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 xmsp24 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 xmsp25 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp26 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp27 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsp28 IFP IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 
 xmsn01 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 xmsn02 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
@@ -84,5 +89,8 @@ xmsn22 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.
 xmsn23 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 xmsn24 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 xmsn25 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn26 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn27 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsn28 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 
 .ends if_out

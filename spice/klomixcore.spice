@@ -10,8 +10,13 @@ xlo VCC LOP LON LOBP LOBN IBLO ENABLE GND lo_buffer
 * 0.1 fF/um of Metal2 over substrate. Wiring inside rf_stage, quad and bias comes from
 * their extracted layouts.
 xwrf RFIN GND cparasitic c=15f
-xwiop IOP GND cparasitic c=20f
-xwion ION GND cparasitic c=20f
+
+* the quad sits in rf_stage's channel (layout/rf_stage.py, placement), where its IOP strap
+* ends 2.1 um below rf_stage's IOP bus and its ION strap 3.9 um above the ION bus. Each is
+* a 0.4 um Metal3 stub, 0.067 fF/um with the kit's extraction coefficients, and a via stack
+* to the quad's Metal4 strap.
+xwiop IOP GND cparasitic c=0.2f
+xwion ION GND cparasitic c=0.3f
 xwlobp LOBP GND cparasitic c=30f
 xwlobn LOBN GND cparasitic c=30f
 xwcp CP GND cparasitic c=20f

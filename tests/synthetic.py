@@ -67,14 +67,15 @@ def mixer_lines(gain_db, iip3_dbm, level_dbm, tones_db, fundamentals_db, im3_db,
 
 def two_tone(gain_db=7.0, iip3_dbm=6.0, level_dbm=-25.0, fundamentals_db=(0.0, 0.0), im3_db=(0.0, 0.0),
              tones_db=(0.0, 0.0), core_gain_db=13.0, core_iip3_dbm=9.0, floor_db=30.0, core_floor_db=30.0,
-             rf=((900e6, 10.0), (905e6, 70.0)), span=200e-9, supply_a=4.8e-3, seed=1):
+             rf=((900e6, 10.0), (905e6, 70.0)), span=200e-9, supply_a=4.8e-3, lo_feedthrough=3e-3, seed=1):
     """Two-tone record with known lines.
 
     rf lists (frequency, phase in degrees) of the two tones. tones_db offsets the tones from
     level_dbm, fundamentals_db their IF lines and im3_db the IM3 product beside each, all in
     the order of rf and for v_if and v_core alike. The floor of each output is one line on each
     5 MHz bin up to 400 MHz besides the IF tones and IM3 lines, with a median amplitude floor_db
-    (core_floor_db) below the IM3 level that the intercept gives.
+    (core_floor_db) below the IM3 level that the intercept gives. v_if carries the LO at
+    lo_feedthrough volts peak.
     """
     stop = 1.2e-6
     time = ragged_time(stop - span - LEAD_TIME, stop, seed)
@@ -86,7 +87,8 @@ def two_tone(gain_db=7.0, iip3_dbm=6.0, level_dbm=-25.0, fundamentals_db=(0.0, 0
     emf = [(frequency, 2 * amplitude, phase) for frequency, amplitude, phase in pin]
     (f1, _), (f2, _) = sorted(rf)
     columns = {
-        "v_if": tones(time, mixer_lines(gain_db, iip3_dbm, *drive, floor_db, seed + 10) + [(0.0, 2e-3, 0.0)]),
+        "v_if": tones(time, mixer_lines(gain_db, iip3_dbm, *drive, floor_db, seed + 10)
+                      + [(0.0, 2e-3, 0.0), (lo, lo_feedthrough, 25.0)]),
         "v_rf": tones(time, pin + [(lo, 1e-4, 0.0), (2 * f1 - f2, 1e-6, 0.0)]),
         "i_vcc": supply_a + tones(time, [(2 * lo, 0.06 * supply_a, 0.0)]),
         "v_core": tones(time, mixer_lines(core_gain_db, core_iip3_dbm, *drive, core_floor_db, seed + 20)

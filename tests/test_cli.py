@@ -42,8 +42,9 @@ def test_twotone_prints_figures(tmp_path):
     printed = figures(result.stdout)
     expected = {**measure(record), **measure_core(record)}
     assert list(printed) == [
-        "gain_db", "iip3_dbm", "idd_ma", "p_if100_dbv", "p_if105_dbv", "p_if95_dbv", "p_if110_dbv",
-        "p_rf900_dbv", "p_rf905_dbv", "p_src900_dbm", "p_src905_dbm", "gain_core_db", "iip3_core_dbm"]
+        "gain_db", "iip3_dbm", "idd_ma", "lo_feedthrough_dbv", "p_if100_dbv", "p_if105_dbv", "p_if95_dbv",
+        "p_if110_dbv", "p_rf900_dbv", "p_rf905_dbv", "p_src900_dbm", "p_src905_dbm", "gain_core_db",
+        "iip3_core_dbm"]
     assert list(printed) == list(expected)
     # the file holds nine digits, which moves the IM3 lines slightly
     for name, value in expected.items():
@@ -83,11 +84,23 @@ def test_twotone_without_core_column(tmp_path):
 
 
 def test_twotone_refusal_prints_nothing(tmp_path):
-    write_wrdata(tmp_path / "twotone.dat", two_tone(core_floor_db=5.0))
+    write_wrdata(tmp_path / "twotone.dat", two_tone(floor_db=5.0))
     result = run("klomix.twotone", tmp_path)
     assert result.returncode == 1
-    assert "v_core IM3 line at 95 MHz" in result.stderr
+    assert "v_if IM3 line at 95 MHz" in result.stderr
     assert "=" not in result.stdout
+
+
+def test_twotone_core_in_the_floor_prints_the_if_figures_only(tmp_path):
+    # a core too linear for the record's floor: its figures are left out, so a row that
+    # judges them finds no value, while the IF figures of the same record stand
+    write_wrdata(tmp_path / "twotone.dat", two_tone(core_floor_db=5.0))
+    result = run("klomix.twotone", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["iip3_dbm"] == pytest.approx(6.0, abs=0.05)
+    assert "iip3_core_dbm" not in printed and "gain_core_db" not in printed
+    assert "no core figures" in result.stderr and "v_core IM3 line at 95 MHz" in result.stderr
 
 
 def write_sweep(folder, changes_db):

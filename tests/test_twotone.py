@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from klomix import ExtractionError, Record
-from klomix.twotone import measure, measure_core, measure_held
+from klomix.twotone import measure, measure_all, measure_core, measure_held
 from synthetic import amplitude_for, held_two_tone, two_tone
 
 SWAPPED = {"p_if100_dbv": "p_if105_dbv", "p_if105_dbv": "p_if100_dbv", "p_if95_dbv": "p_if110_dbv",
@@ -38,8 +38,14 @@ def test_low_gain_and_negative_intercept():
 
 def test_figures_in_order():
     assert list(measure(two_tone())) == [
-        "gain_db", "iip3_dbm", "idd_ma", "p_if100_dbv", "p_if105_dbv", "p_if95_dbv", "p_if110_dbv",
+        "gain_db", "iip3_dbm", "idd_ma", "lo_feedthrough_dbv", "p_if100_dbv", "p_if105_dbv", "p_if95_dbv", "p_if110_dbv",
         "p_rf900_dbv", "p_rf905_dbv", "p_src900_dbm", "p_src905_dbm"]
+
+
+@pytest.mark.parametrize("volts", [1e-3, 4e-3])
+def test_lo_feedthrough(volts):
+    figures = measure(two_tone(lo_feedthrough=volts))
+    assert figures["lo_feedthrough_dbv"] == pytest.approx(20 * np.log10(volts), abs=0.02)
 
 
 def test_swapped_tone_order():
@@ -159,6 +165,30 @@ def test_core_floor_is_its_own():
     with pytest.raises(ExtractionError, match=r"v_core IM3 line at 95 MHz stands 5\.0 dB above the floor"):
         measure_core(record)
     assert measure_core(two_tone(core_floor_db=20.0))["iip3_core_dbm"] == pytest.approx(9.0, abs=0.05)
+
+
+def test_core_in_the_floor_leaves_out_only_the_core_figures():
+    # the post still gives the IF figures, names why the core's are missing, and prints no core figure
+    figures, note = measure_all(two_tone(floor_db=20.0, core_floor_db=5.0))
+    assert figures["iip3_dbm"] == pytest.approx(6.0, abs=0.05)
+    assert "gain_core_db" not in figures and "iip3_core_dbm" not in figures
+    assert re.search(r"no core figures: .*v_core IM3 line at 95 MHz stands 5\.0 dB above the floor", note)
+
+
+def test_core_clear_of_the_floor_is_given():
+    figures, note = measure_all(two_tone())
+    assert note is None
+    assert figures["iip3_core_dbm"] == pytest.approx(9.0, abs=0.05)
+
+
+def test_core_refusals_other_than_the_floor_stand():
+    with pytest.raises(ExtractionError, match="no column 'v_core'"):
+        measure_all(without(two_tone(), "v_core"))
+
+
+def test_if_in_the_floor_still_refused_by_measure_all():
+    with pytest.raises(ExtractionError, match="v_if IM3 line at 95 MHz"):
+        measure_all(two_tone(floor_db=5.0))
 
 
 # quad collectors

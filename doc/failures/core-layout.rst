@@ -57,3 +57,35 @@ the schematic and in the layout script, and its build step redraws that block, s
 matches and the row sees the slip: function_tt then read -21.6 dB, and the start-up run
 rested at 0.24 mA against the live 5.2 mA with no figure printed. The layout-only form of
 the quad slip is the layout fault, which the quad's LVS catches.
+
+Jogs of mirrored rows in the 4 x 4 quad
+---------------------------------------
+Rows of the 4 x 4 quad alternate upright and mirrored, so that two rows share each channel
+of collector tracks and each channel of base tracks. With the same jog offsets in both
+rows, the Metal1 jogs that the two rows bring into one channel met, and LVS of
+``signoff run signoff/quad.toml --only drc,lvs`` failed on the short. A mirrored row now
+takes its jogs on the other side of its emitter column (layout/quad.py, the loop over the
+units and their taps), so the facing jogs in one channel stand 1.4 um apart.
+
+Via1 without its Metal2 cover (rf_stage)
+----------------------------------------
+At the IBRF junctions between two centre units of the two-row rf_stage, Via1 cuts of the
+junction pad first stood where the Metal2 leg that carries IBRF to its Metal3 track did
+not cover them. DRC flagged them (M2.c1, Metal2 enclosure of Via1) and LVS saw IBRF open.
+The Metal2 leg now runs from the IBRF track over the whole pad (layout/rf_stage.py, the
+base junctions).
+
+Pieces of one net left apart in the simulated netlist
+-----------------------------------------------------
+A quad drawn without its Metal4 straps (the third attempt on the core intercept,
+iip3_core, attempt 3) leaves each emitter net in two columns, joined only by rf_stage's
+bus in the whole mixer. ``joined = ["IOP", "ION"]`` was set in signoff/quad.toml alone, and
+the quad's DRC and LVS passed. The whole-mixer configuration's own entry for the quad did
+not say so, and the netlist that ``signoff sim signoff/klomixcore.toml twotone`` extracted
+kept the second column of each net as an internal net (``iop_``, ``ion_``): four quad units
+a side floated, and the bench read +13.64 dBm at tt against +16.83 dBm with the straps.
+With the same ``joined`` line in signoff/klomixcore.toml's quad entry, a conversion run at
+tt (``signoff sim signoff/klomixcore.toml conversion --corner tt``, 2026-12-25) extracted
+the quad with every unit on IOP or ION and no internal piece left. A cell drawn in pieces
+needs ``joined`` in every configuration that extracts it. That form was not adopted; the
+straps stand.

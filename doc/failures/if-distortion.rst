@@ -23,3 +23,7 @@ largest IF swing, this moved IIP3 from +5.4 to +7.4 dBm with R_L = 255 ohm. A se
 at the follower bases (50 ohm, 1 pF) gave +10.6 dBm there but cost 0.2 dB of noise figure,
 which is the row at risk, so it was not kept. All runs were schematic simulations
 (``signoff sim``, twotone bench, no mismatch).
+
+Once the core was redrawn around short emitter nodes, the followers' own IM3 set the IF
+pins' intercept, and they were raised to 1.4 mA (28 sink units a side); Linearity of the
+core, The emitter nodes' wiring, gives the runs.

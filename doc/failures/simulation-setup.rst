@@ -73,3 +73,27 @@ Once the p1db bench stopped at the bracketed 1 dB point, the datasheet's compres
 refused, because it needs levels up to +10 dBm. The bench now takes ``clip_sweep=1``, which
 carries the sweep on from the next even level in 2 dB steps. Sign-off leaves it at 0, and
 ``make datasheet`` sets it with ``--at``.
+
+A feedthrough test with no LO line
+----------------------------------
+The first test of ``lo_feedthrough_dbv`` (tests/test_twotone.py) gave the synthetic record
+no 800 MHz line and expected no figure. The measure still read -144 dBV: the window's
+leakage from the IF lines and DC leaves a floor at every bin. A line of 1 uV reads
+-120.37 dBV, 0.37 dB over its level, and the tests take lines of 1 and 4 mV, read within
+0.02 dB. The mixer's own feedthrough (-74 to -90 dBV in the twotone runs) lies 50 dB and
+more over that floor.
+
+A mismatch seed too linear to read at the quad collectors
+---------------------------------------------------------
+With the redrawn core, ``signoff run signoff/klomixcore.toml`` (2026-12-25) reported the rows
+gain_mismatch and iip3_mismatch as errors: at tt sample 8 the v_core IM3 line at 95 MHz
+stood 9.2 dB above the record's floor of -128.7 dBV, under the 10 dB that the measure
+needs, and klomix.twotone refused the whole record, its IF figures with it. The core's
+intercept there is simply too high for the record (about +21.6 dBm if read anyway), while the
+IF pins' IM3 lines stood 28 dB over their floor. The measure now leaves out only gain_core_db and
+iip3_core_dbm when the core's IM3 lines sink into the floor, and says why on stderr; any
+other refusal, and the floor check at the IF pins, stand. A row that judges the core
+figures at such a run finds no value and fails. The clean-clone CI run of the same day
+printed the seed's IF figures (8.43 dB, +12.1 dBm) and met both rows. The test that had
+required the whole refusal (tests/test_cli.py, the twotone refusal) now takes an IF-floor
+record, and a second test takes the core-floor record.
