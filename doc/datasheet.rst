@@ -212,7 +212,8 @@ between 8.10 and 8.63 dB and IIP3 between +10.9 and +13.8 dBm. IIP3 at CP-CN lie
 +14.1 and +18.3 dBm at nine seeds; at the eighth the core's IM3 lines stood only 9.2 dB over
 the record's floor, under the 10 dB that the measure needs, so no core figure was printed for
 it (its IF figures, 8.43 dB and +12.1 dBm, were printed; doc/failures, Simulation set-up
-failures, A mismatch seed too linear to read at the quad collectors). The off current is the mean over the 0.5 us before EN rises.
+failures, A mismatch seed too linear to read at the quad collectors). The off current is the
+mean over the 0.5 us before EN rises.
 
 The stretch row of +9 dBm IIP3 at the IF pins is met at every corner, lowest +9.27 dBm at
 slow_cold; the followers were raised from 1.25 to 1.4 mA for it, since with the redrawn core
@@ -231,7 +232,7 @@ S11 was also computed with 200 fF across RFIN, standing for a pad and its ESD pr
 the five corners. The pad costs 0.2 dB at slow_hot, the worst corner, and 7.5 dB of the deep
 match at tt, so the row keeps 3.2 dB of margin with the pad.
 
-The LO feedthrough at the IF pins lies between -73.5 dBV (slow_hot) and -89.0 dBV (fast_cold)
+The LO feedthrough at the IF pins lies between -73.5 dBV (slow_hot) and -88.9 dBV (fast_cold)
 with nominal devices, within 1 dB of the schematic's at every corner. Under the ten mismatch
 seeds at tt it rises to -49.4 to -70.0 dBV: the devices' mismatch, not the layout, sets it.
 

@@ -111,6 +111,8 @@ def report(netlists, route):
     names = [cell for cell, _ in cells]
     if len(set(names)) != len(names):
         raise WiringError(f"one cell given twice: {', '.join(names)}")
+    if "quad" not in names:
+        raise WiringError("no quad netlist given, so its collector-emitter couplings cannot be judged")
 
     lines = [f"{'net':4} {'part':18}" + "".join(f"{column:>8}" for column in COLUMNS) + f"{'rest':>8}{'total':>8}  (fF)"]
     held = True
@@ -135,15 +137,13 @@ def report(netlists, route):
     lines.append(f"IOP-ION coupling {coupling * 1e15:.2f} fF (under {PAIR_LIMIT:g} fF)"
                  + ("" if coupling * 1e15 < PAIR_LIMIT else ": OVER THE LIMIT"))
 
-    for cell, pairs in cells:
-        if cell != "quad":
-            continue
-        for collector in ("CP", "CN"):
-            for net in NETS:
-                farads = pairs.get(frozenset((collector, net)), 0.0)
-                held &= farads * 1e15 < COLLECTOR_LIMIT
-                lines.append(f"quad {collector}-{net} {farads * 1e15:.2f} fF (under {COLLECTOR_LIMIT:g} fF)"
-                             + ("" if farads * 1e15 < COLLECTOR_LIMIT else ": OVER THE LIMIT"))
+    quad = dict(cells)["quad"]
+    for collector in ("CP", "CN"):
+        for net in NETS:
+            farads = quad.get(frozenset((collector, net)), 0.0)
+            held &= farads * 1e15 < COLLECTOR_LIMIT
+            lines.append(f"quad {collector}-{net} {farads * 1e15:.2f} fF (under {COLLECTOR_LIMIT:g} fF)"
+                         + ("" if farads * 1e15 < COLLECTOR_LIMIT else ": OVER THE LIMIT"))
     return lines, held
 
 

@@ -86,3 +86,9 @@ def test_missing_port_is_an_error(tmp_path):
 def test_netlist_without_capacitors_is_an_error(tmp_path):
     with pytest.raises(WiringError, match="no capacitors"):
         read_netlist(write(tmp_path, "rf.spice", ".subckt rf_stage IOP ION GND\n.ends\n"))
+
+
+def test_no_quad_netlist_is_an_error(tmp_path, capsys):
+    # without the quad the collector-emitter budget cannot be judged, so it is not passed
+    assert main([str(write(tmp_path, "rf.spice", RF_STAGE)), "--route", str(write(tmp_path, "top.spice", TOP))]) == 2
+    assert "no quad netlist" in capsys.readouterr().err
