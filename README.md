@@ -158,8 +158,8 @@ CI, and LU.b stays open in signoff/pending as a 'tool:' row.
 
 CI (`.ci/run`) installs requirements.txt and runs `make test`, which prints the open items of
 signoff/pending before the sign-off runs. On a clean clone with an empty HOME, with the
-locked limits beside it, it took 18 min 33 s of wall time on 8 cores (2026-12-25, against an
-aim of 30 minutes). .ci/run exited 0: 203 unit tests passed with the one listed miss,
+locked limits beside it, it took 19 min 10 s of wall time on 8 cores (2026-12-25, against an
+aim of 30 minutes). .ci/run exited 0: 204 unit tests passed with the one listed miss,
 rf_stage, quad and bias gave SIGNOFF PASS, if_out and lo_buffer SIGNOFF OPEN with their
 undrawn layouts open, and klomixcore SIGNOFF OPEN with only nf open. model_gain was met at
 every corner (0.06 to 0.15 dB), the own rows rf_headroom, iip3_load_1pf and iip3_load_4pf
