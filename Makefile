@@ -8,7 +8,7 @@ CROSSINGS := slow_cold_3v6,fast_hot_2v7,rc_wcs_fast_hot,rc_wcs_fast_cold,rc_bcs_
 
 MODEL := build/model/klomixcore.osdi
 
-.PHONY: setup tables layout wiring pictures model area typical corners crossings test unit sweep-rz sweep-lo datasheet linearity
+.PHONY: setup tables layout wiring pictures model area typical corners crossings test unit sweep-levers nf-floor sweep-lo datasheet linearity
 
 # python packages, installed once per change of the list
 setup: build/requirements.stamp
@@ -83,8 +83,13 @@ test: unit layout wiring $(MODEL)
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-sweep-rz:
-	$(PYTHON) sweeps/rz_sweep.py
+# the noise levers on the drawn core, R_Z = R_P and the mirror ratio (doc/nf_levers.rst)
+sweep-levers: setup
+	$(PYTHON) sweeps/nf_levers.py
+
+# the hand model of the noise figure's floor at slow_hot (doc/failures/noise-figure.rst)
+nf-floor:
+	$(PYTHON) sweeps/nf_floor.py
 
 # lo-amplitude sweep of the drawn core with the model beside each point (doc/sweep_lo.rst)
 sweep-lo: setup layout

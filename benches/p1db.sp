@@ -27,14 +27,16 @@ cload ifp ifn 2p
 .csparam clip_sweep={clip_sweep}
 
 * the default reltol here: with 1e-4 the quad's step size collapsed at 0 dBm and -40 C
-.options method=gear
+* rshunt: the drawn rf_stage's tied dummy HBTs, every terminal on GND, left the operating
+* point singular at fast_hot and 125 C
+.options method=gear rshunt=1e12
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(ifp) v(ifn) v(rfin) i(vcc) v(xdut.iop) v(xdut.ion) v(xdut.cp) v(xdut.cn) v(xdut.xrf.e1a) v(xdut.xrf.c3)
+save v(ifp) v(ifn) v(rfin) i(vcc) v(xdut.iop) v(xdut.ion) v(xdut.iopq) v(xdut.ionq) v(xdut.cp) v(xdut.cn) v(xdut.xrf.e1a) v(xdut.xrf.c3) @r.xdut.rwiop[i] @r.xdut.rwion[i]
 
 * -30 dBm reference, then 2 dB steps from -14 dBm. The first step that moves the gain 0.4 dB is
 * run again from 1.5 dB lower in 0.5 dB steps, until the gain has moved 1.2 dB, so the 1 dB
@@ -67,12 +69,12 @@ while index < 50
   let i_vcc = -i(vcc)
 
   if level = -6
-    let quad_vce = v(xdut.cp) - v(xdut.iop)
-    let other = v(xdut.cn) - v(xdut.iop)
+    let quad_vce = v(xdut.cp) - v(xdut.iopq)
+    let other = v(xdut.cn) - v(xdut.iopq)
     let quad_vce = (quad_vce + other - abs(quad_vce - other))/2
-    let other = v(xdut.cp) - v(xdut.ion)
+    let other = v(xdut.cp) - v(xdut.ionq)
     let quad_vce = (quad_vce + other - abs(quad_vce - other))/2
-    let other = v(xdut.cn) - v(xdut.ion)
+    let other = v(xdut.cn) - v(xdut.ionq)
     let quad_vce = (quad_vce + other - abs(quad_vce - other))/2
     let quad_vce_min_v = vecmin(quad_vce)
     echo "quad_vce_min_v = $&quad_vce_min_v"
@@ -83,6 +85,14 @@ while index < 50
     let rf_vce = (rf_vce + other - abs(rf_vce - other))/2
     let rf_vce_min_v = vecmin(rf_vce)
     echo "rf_vce_min_v = $&rf_vce_min_v"
+    let vce_peak_q4_v = vecmax(v(xdut.ion) - v(xdut.xrf.c3))
+    echo "vce_peak_q4_v = $&vce_peak_q4_v"
+
+    * lowest emitter current of each quad side
+    let quad_iop_min_ma = 1e3*vecmin(@r.xdut.rwiop[i])
+    let quad_ion_min_ma = 1e3*vecmin(@r.xdut.rwion[i])
+    echo "quad_iop_min_ma = $&quad_iop_min_ma"
+    echo "quad_ion_min_ma = $&quad_ion_min_ma"
   end
 
   * gain estimate over the last 10 ns, on a uniform grid

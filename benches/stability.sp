@@ -22,6 +22,9 @@ rload ifp ifn 2k
 cload ifp ifn 2p
 itest ifn ifp dc 0 ac 1
 
+* rshunt: the drawn rf_stage's tied dummy HBTs, every terminal on GND, left the operating
+* point singular at fast_hot and 125 C
+.options rshunt=1e12
 .control
 set num_threads=1
 op

@@ -23,7 +23,9 @@ cblock rfin_src rfin 100p
 rload ifp ifn 2k
 cload ifp ifn 2p
 
-.options method=gear reltol=1e-4
+* rshunt: the drawn rf_stage's tied dummy HBTs, every terminal on GND, left the operating
+* point singular at fast_hot and 125 C
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

@@ -27,7 +27,9 @@ cblock drive rfin 100p
 rload ifp ifn 2k
 cload ifp ifn {cload}
 
-.options method=gear reltol=1e-4
+* rshunt: the drawn rf_stage's tied dummy HBTs, every terminal on GND, left the operating
+* point singular at fast_hot and 125 C
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1
@@ -35,7 +37,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(ifp) v(ifn) v(rfin) v(tone2) i(vcc) v(vcc)
-+ v(xdut.iop) v(xdut.ion) v(xdut.cp) v(xdut.cn) v(xdut.ibrf)
++ v(xdut.iop) v(xdut.ion) v(xdut.iopq) v(xdut.ionq) v(xdut.cp) v(xdut.cn) v(xdut.ibrf) @r.xdut.rwiop[i] @r.xdut.rwion[i]
 + v(xdut.xrf.n) v(xdut.xrf.e1a) v(xdut.xrf.e2a) v(xdut.xrf.c3) v(xdut.xrf.e3a) v(xdut.xrf.ez1) v(xdut.xrf.b) v(xdut.xrf.ez2)
 + @q.xdut.xif.xqfpa.qnpn13g2[ic] @q.xdut.xif.xqfpb.qnpn13g2[ic] @q.xdut.xif.xqfpc.qnpn13g2[ic] @q.xdut.xif.xqfpd.qnpn13g2[ic]
 + @q.xdut.xif.xqfna.qnpn13g2[ic] @q.xdut.xif.xqfnb.qnpn13g2[ic] @q.xdut.xif.xqfnc.qnpn13g2[ic] @q.xdut.xif.xqfnd.qnpn13g2[ic]
@@ -69,12 +71,12 @@ let other = v(xdut.ibrf) - v(xdut.xrf.ez1)
 let vce_rf = (vce_rf + other + abs(vce_rf - other))/2
 let other = v(xdut.xrf.b) - v(xdut.xrf.ez2)
 let vce_rf = (vce_rf + other + abs(vce_rf - other))/2
-let vce_quad = v(xdut.cp) - v(xdut.iop)
-let other = v(xdut.cn) - v(xdut.iop)
+let vce_quad = v(xdut.cp) - v(xdut.iopq)
+let other = v(xdut.cn) - v(xdut.iopq)
 let vce_quad = (vce_quad + other + abs(vce_quad - other))/2
-let other = v(xdut.cp) - v(xdut.ion)
+let other = v(xdut.cp) - v(xdut.ionq)
 let vce_quad = (vce_quad + other + abs(vce_quad - other))/2
-let other = v(xdut.cn) - v(xdut.ion)
+let other = v(xdut.cn) - v(xdut.ionq)
 let vce_quad = (vce_quad + other + abs(vce_quad - other))/2
 let vce_if = v(vcc) - v(ifp)
 let other = v(vcc) - v(ifn)
@@ -88,6 +90,16 @@ echo "vce_peak_v = $&vce_peak_v"
 echo "vce_peak_rf_v = $&vce_peak_rf_v"
 echo "vce_peak_quad_v = $&vce_peak_quad_v"
 echo "vce_peak_if_v = $&vce_peak_if_v"
+
+* q4, the cascode that the ion pair's current passes through
+let vce_peak_q4_v = vecmax(v(xdut.ion) - v(xdut.xrf.c3))
+echo "vce_peak_q4_v = $&vce_peak_q4_v"
+
+* lowest emitter current of each quad side, the pair on iop and the pair on ion
+let quad_iop_min_ma = 1e3*vecmin(@r.xdut.rwiop[i])
+let quad_ion_min_ma = 1e3*vecmin(@r.xdut.rwion[i])
+echo "quad_iop_min_ma = $&quad_iop_min_ma"
+echo "quad_ion_min_ma = $&quad_ion_min_ma"
 
 * lowest follower current over the record
 let follower_p = @q.xdut.xif.xqfpa.qnpn13g2[ic] + @q.xdut.xif.xqfpb.qnpn13g2[ic] + @q.xdut.xif.xqfpc.qnpn13g2[ic] + @q.xdut.xif.xqfpd.qnpn13g2[ic]

@@ -68,7 +68,8 @@ def resistor_probe(name):
 def group_of(device):
     fields = device.split(".")
     if len(fields) > 2 and fields[1] == "xdut":
-        return fields[2][1:] if fields[2].startswith("x") else fields[2]
+        # the top cell's own elements are the route models between its blocks
+        return fields[2][1:] if fields[2].startswith("x") else "routes"
     return BENCH_GROUPS.get(device.split("_")[0], "bench")
 
 

@@ -1,7 +1,11 @@
+import re
+from pathlib import Path
+
 import gdstk
 
 import quad
 from kit import (
+    KitError,
     METAL1,
     METAL2,
     METAL3,
@@ -49,11 +53,29 @@ TIE_STRIP = (-4.9, -3.9)
 IBRF_TRACK = (-6.2, -5.0)
 JUNCTION_PAD = -1.8
 LEG_TOP = -7.0
-LEG_LENGTH = 23.45
-LEG_BOTTOM = LEG_TOP - LEG_LENGTH
 HEAD = (0.07, 0.33)
-N_TRACK = (-33.0, -31.8)
-GND_TRACK = (-35.8, -34.0)
+
+SCHEMATIC = Path(__file__).resolve().parent.parent / "spice" / "rf_stage.spice"
+LEG = re.compile(r"^xr(?:p\d\w|z\d) \S+ \S+ GND rsil w=1u l=([0-9.]+)u$", re.MULTILINE)
+TEE = re.compile(r"^xrz RFIN N GND rsil w=4u l=([0-9.]+)u$", re.MULTILINE)
+
+
+def schematic_lengths(path=SCHEMATIC):
+    """The emitter legs' and the tee's rsil lengths in um, read from the schematic, so that the
+    drawing follows a change of R_Z = R_P without a second copy of the numbers."""
+    text = Path(path).read_text()
+    legs, tee = set(LEG.findall(text)), TEE.findall(text)
+    if len(LEG.findall(text)) != 32 or len(legs) != 1 or len(tee) != 1:
+        raise KitError(f"{path} must hold 32 emitter legs of one length and one tee "
+                       f"(found {len(LEG.findall(text))} legs of lengths {sorted(legs)} and {len(tee)} tees)")
+    return float(legs.pop()), float(tee[0])
+
+
+LEG_LENGTH, TEE_LENGTH = schematic_lengths()
+LEG_BOTTOM = LEG_TOP - LEG_LENGTH
+# the n and ground tracks keep their distance from the legs' feet
+N_TRACK = (LEG_BOTTOM - 2.55, LEG_BOTTOM - 1.35)
+GND_TRACK = (LEG_BOTTOM - 5.35, LEG_BOTTOM - 3.55)
 
 # a diode's or a dummy's own link from collector to base, inside its cell
 LINK = (2.2, 2.7)
@@ -73,6 +95,10 @@ B_PLATE = 59.2
 BANK_GAP = 8.0
 SPINE = (2.0, 3.5)
 ISLAND = 2.8
+
+
+def pcell_name(width, length):
+    return f"rsil_w{width:g}_l{length:g}".replace(".", "p")
 
 
 class Frame:
@@ -161,10 +187,10 @@ def draw(kit):
     top = kit.library.new_cell("rf_stage")
     parts = {
         "npn": kit.fixed("npn13G2"),
-        "leg": kit.pcell("rsil", "rsil_w1_l23p45", w="1u", l="23.45u"),
+        "leg": kit.pcell("rsil", pcell_name(1, LEG_LENGTH), w="1u", l=f"{LEG_LENGTH:g}u"),
         "tie": kit.pcell("ptap1", "ptap1_1u", w="1u", l="1u"),
     }
-    rz = kit.pcell("rsil", "rsil_w4_l10p17", w="4u", l="10.17u")
+    rz = kit.pcell("rsil", pcell_name(4, TEE_LENGTH), w="4u", l=f"{TEE_LENGTH:g}u")
     cap_ibrf = kit.pcell("cmim", "cmim_w70p5_l70p5", w="70.5u", l="70.5u")
     cap_b = kit.pcell("cmim", "cmim_w58_l58", w="58u", l="58u")
 
@@ -243,7 +269,7 @@ def draw(kit):
     upper.place(rz, rz_u, LEG_BOTTOM)
     upper.rect(METAL1, rz_u + 0.02, N_TRACK[0], rz_u + 3.98, LEG_BOTTOM - HEAD[0])
     upper.cuts(VIA1, rz_u + 0.02, N_TRACK[0], rz_u + 3.98, N_TRACK[1])
-    rz_top = LEG_BOTTOM + 10.17
+    rz_top = LEG_BOTTOM + TEE_LENGTH
     rfin = (rz_u + 0.02, rz_top + HEAD[0], rz_u + 3.98, rz_top + 1.0)
     upper.rect(METAL1, *rfin)
     upper.rect(METAL2, *rfin)

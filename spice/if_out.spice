@@ -2,20 +2,20 @@
 
 * loads
 * r_cm takes both sides' 2 i_z at 0.09 V
-* r_l = 255 ohm puts the highest corner's conversion gain 0.5 dB under the specification's
-* 10 dB ceiling: r_l's own noise, referred to the input, falls as r_l rises
+* r_l = 273 ohm puts fast_cold's conversion gain 0.14 dB under the specification's 10 dB
+* ceiling: r_l's own noise, referred to the input, falls as r_l rises
 xrcm VCC TOP GND rsil w=4u l=38.2u
-xrlp TOP CP GND rsil w=2u l=71.93u
-xrln TOP CN GND rsil w=2u l=71.93u
+xrlp TOP CP GND rsil w=2u l=77.10u
+xrln TOP CN GND rsil w=2u l=77.10u
 
 * if filter
-* 1.53 pF across the collectors and 0.25 pF from each to VCC put the differential pole near
-* 190 MHz with 255 ohm sides. It sits that low for the followers: the 1.7 GHz sum products at
+* 1.43 pF across the collectors and 0.23 pF from each to VCC put the differential pole near
+* 190 MHz with 273 ohm sides. It sits that low for the followers: the 1.7 GHz sum products at
 * the collectors drive the load capacitance, and their third-order product with the if lines
 * in the followers held IIP3 into a 4 pF load near +3 dBm at fast_cold with the pole at 280 MHz.
-xcif CP CN cap_cmim w=32u l=32u
-xccmp CP VCC cap_cmim w=12.9u l=12.9u
-xccmn CN VCC cap_cmim w=12.9u l=12.9u
+xcif CP CN cap_cmim w=30.93u l=30.93u
+xccmp CP VCC cap_cmim w=12.47u l=12.47u
+xccmn CN VCC cap_cmim w=12.47u l=12.47u
 
 * followers, four units each, so their base resistance noise stays well under r_l's
 xqfpa VCC CP IFP GND npn13G2 Nx=1

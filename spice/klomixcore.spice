@@ -1,7 +1,7 @@
 .subckt klomixcore VCC GND EN RFIN LOP LON IFP IFN
 
 xrf RFIN IOP ION IBRF GND rf_stage
-xquad IOP ION LOBP LOBN CP CN GND quad
+xquad IOPQ IONQ LOBP LOBN CP CN GND quad
 xif VCC CP CN IFP IFN IBIF GND if_out
 xbias VCC EN IBRF IBLO IBIF ENABLE GND bias
 xlo VCC LOP LON LOBP LOBN IBLO ENABLE GND lo_buffer
@@ -17,6 +17,11 @@ xwrf RFIN GND cparasitic c=15f
 * to the quad's Metal4 strap.
 xwiop IOP GND cparasitic c=0.2f
 xwion ION GND cparasitic c=0.3f
+
+* the same stubs' resistance, 0.088 ohm/sq of Metal3 and two 9 ohm Via3 cuts in parallel,
+* drawn as resistors so that the benches can read each quad side's emitter current
+rwiop IOPQ IOP 5.0
+rwion IONQ ION 5.4
 xwlobp LOBP GND cparasitic c=30f
 xwlobn LOBN GND cparasitic c=30f
 xwcp CP GND cparasitic c=20f

@@ -152,3 +152,20 @@ def test_clip_sweep_goes_on_to_10_dbm(p1db_run, clip_run):
     rest = levels[len(bench):]
     assert rest[0] == 2 * (bench[-1] // 2) + 2 and rest[-1] == 10
     assert all(step == pytest.approx(2.0) for step in np.diff(rest))
+
+
+# node shunts
+
+MIXER_DECKS = sorted(str(path.relative_to(ROOT)) for folder in ("benches", "sweeps")
+                     for path in (ROOT / folder).rglob("*.sp")
+                     if re.search(r"klomixcore\.spice|\brf_stage\b", path.read_text()))
+
+
+def test_mixer_decks_are_found():
+    assert "benches/op.sp" in MIXER_DECKS and "benches/twotone.sp" in MIXER_DECKS
+
+
+@pytest.mark.parametrize("deck", MIXER_DECKS)
+def test_mixer_deck_shunts_every_node(deck):
+    options = re.findall(r"^\.options\s(.*)$", (ROOT / deck).read_text(), re.IGNORECASE | re.MULTILINE)
+    assert any(re.search(r"\brshunt=1e12\b", line) for line in options), f"{deck} sets no rshunt=1e12"

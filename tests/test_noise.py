@@ -133,3 +133,10 @@ def test_resistor_not_found_fails(tmp_path, text, message):
 def test_probe_matching_nothing_fails():
     with pytest.raises(ExtractionError, match=r"no contribution of n\.xdut\.xrf\.x5\."):
         measure(summary(), resistor_probe("x5"))
+
+
+def test_top_cell_routes_are_their_own_group():
+    parts = summary() + [("onoise_total_r.xdut.rwiop_thermal", 0.0), ("onoise_total_r.xdut.rwion_thermal", 0.0)]
+    figures = measure(parts, "n.xdut.xrf.xrz.")
+    assert figures["noise_routes_pct"] == 0.0
+    assert not any(name.startswith("noise_rwio") for name in figures)

@@ -24,7 +24,9 @@ cblock drive rfin 100p
 rload ifp ifn 2k
 cload ifp ifn 2p
 
-.options method=gear
+* rshunt: the drawn rf_stage's tied dummy HBTs, every terminal on GND, left the operating
+* point singular at fast_hot and 125 C
+.options method=gear rshunt=1e12
 
 .control
 set num_threads=1

@@ -12,16 +12,16 @@ Figures
 -------
 Schematic, nominal devices (no mismatch), R_L = 255 ohm:
 
-=============== ======== ======= ======== =====
-R_Z = R_P (ohm) corner   gain_db iip3_dbm nf_db
-=============== ======== ======= ======== =====
-12              tt       9.11    -0.72    8.17
-12              fast_hot 9.22    0.33     9.09
-16              tt       9.11    4.54     8.64
-16              fast_hot 9.22    5.33     9.58
-20              tt       9.10    10.24    9.21
-20              fast_hot 9.20    9.27     10.17
-=============== ======== ======= ======== =====
+=============== ========= ======== =========== ============ ======= ======== ====== =====
+R_Z = R_P (ohm) IBRF (uA) corner   rin_900_ohm s11_worst_db gain_db iip3_dbm idd_ma nf_db
+=============== ========= ======== =========== ============ ======= ======== ====== =====
+12              40        tt       52.21       -31.62       9.11    -0.72    5.06   8.17
+12              40        fast_hot 57.46       -22.97       9.22    0.33     6.89   9.09
+16              50        tt       51.44       -34.62       9.11    4.54     5.25   8.64
+16              50        fast_hot 56.96       -23.58       9.22    5.33     7.12   9.58
+20              65        tt       51.19       -36.40       9.10    10.24    5.53   9.21
+20              65        fast_hot 56.96       -23.63       9.20    9.27     7.47   10.17
+=============== ========= ======== =========== ============ ======= ======== ====== =====
 
 12 ohm takes 1.0 dB off the noise figure but the intercept falls by 11 dB, past the
 specification's floor, because the quad and followers then carry a larger share of I_Z as
@@ -29,6 +29,8 @@ signal. Even 12 ohm leaves fast_hot over 9 dB. 20 ohm is kept.
 
 The run
 -------
-``make sweep-rz`` (sweeps/rz_sweep.py), which runs ``signoff sim`` on the s11, twotone and
-noise benches of signoff/klomixcore.toml at each point; every point is listed in
-doc/rz_sweep.rst with its R_in, S11 and supply current.
+An earlier form of the lever sweep (sweeps/nf_levers.py, ``make sweep-levers``), which ran
+``signoff sim`` on the s11, twotone and noise benches of signoff/klomixcore.toml at each point,
+all blocks from their schematics. The sweep was later redone on the drawn core with the
+mirror-ratio lever beside it (doc/failures/nf-attempt-5.rst), and its table above is the record
+of this attempt.

@@ -97,3 +97,39 @@ figures at such a run finds no value and fails. The clean-clone CI run of the sa
 printed the seed's IF figures (8.43 dB, +12.1 dBm) and met both rows. The test that had
 required the whole refusal (tests/test_cli.py, the twotone refusal) now takes an IF-floor
 record, and a second test takes the core-floor record.
+
+A lever sweep that fed its own bias noise into ION
+--------------------------------------------------
+The first K points of the noise-lever sweep fed ION from a current-controlled source that
+copied QZ2's leg current directly. The copy carried that branch's shot and thermal noise, 4
+times over at K = 1.4, and the point read 11.59 dB at slow_hot against 10.07 dB once the copy
+passed a 0.16 Hz low-pass (sweeps/nf_levers.py). The feed of a built K lever needs the same
+filter, which is the plan's gate filter below 1 MHz.
+
+Empty cells in a sweep that shared its folders
+----------------------------------------------
+The first full run of the noise-lever sweep ran several ``signoff sim`` calls at once in one
+copy of the project, each with its own ``--out``. Three of its cells (a two-tone record, an
+operating point and a noise run) came back with no figure and no error, and the table left
+them blank as if they had not been run. The cause was not traced. Each run now has its own
+copy of its point, and a run that prints no figure for one of the table's columns fails the
+sweep and reads failed in the table.
+
+An intercept too high to read at the IF pins
+--------------------------------------------
+At R_Z = R_P = 19 ohm (doc/failures/nf-attempt-5.rst) the 1 pF two-tone record at slow_cold
+was refused: its IM3 line at 110 MHz stood 9.6 dB over the record's floor of -129.4 dBV,
+under the 10 dB that klomix.twotone needs at the IF pins. The refusal stands there, since
+the IF figures carry the specification's rows, so a design at that point would fail the own
+row iip3_load_1pf for want of a figure until the record's floor is lowered.
+
+Tied dummy HBTs that stopped the operating point
+------------------------------------------------
+Once R_L rose to 273 ohm, the op, twotone and p1db benches found no operating point at
+fast_hot and 125 C (gmin and source stepping failed, then the transient start). ngspice named
+the internal nodes of the drawn rf_stage's six tied dummies, whose four terminals all sit on
+GND, and with those six devices taken out of the extracted netlist the point was found at
+once. Every deck that simulates the mixer now sets ``rshunt=1e12``, a 1 Tohm shunt from each
+node to ground that carries 3.6 pA at most and whose noise lies some 90 dB under the
+source's; ``rshunt=1e15`` cleared the op bench but not the two-tone start. A unit test
+(tests/test_benches.py) requires the option in every such deck.

@@ -26,14 +26,16 @@ cblock drive rfin 100p
 rload ifp ifn 2k
 cload ifp ifn 2p
 
-.options method=gear reltol=1e-4
+* rshunt: the drawn rf_stage's tied dummy HBTs, every terminal on GND, left the operating
+* point singular at fast_hot and 125 C
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(rfin) v(tone2) v(xdut.cp) v(xdut.cn) v(xdut.iop) v(xdut.ion) v(xdut.ibrf) v(xdut.lobp) v(xdut.lobn)
+save v(rfin) v(tone2) v(xdut.cp) v(xdut.cn) v(xdut.iop) v(xdut.ion) v(xdut.iopq) v(xdut.ionq) v(xdut.ibrf) v(xdut.lobp) v(xdut.lobn)
 
 * 100 ns to settle, then one 200 ns period and a little more. After 30 ns the bias still
 * drifts at slow_hot, and its leakage buried the weaker IM3 line (8 dB over the floor)
@@ -48,8 +50,8 @@ let vbc_rf = v(xdut.ibrf) - v(xdut.iop)
 let other = v(xdut.ibrf) - v(xdut.ion)
 let vbc_rf = (vbc_rf + other + abs(vbc_rf - other))/2
 let rf_vbc_max_v = vecmax(vbc_rf)
-let quad_vce = v(xdut.cp) - v(xdut.iop)
-let other = v(xdut.cn) - v(xdut.ion)
+let quad_vce = v(xdut.cp) - v(xdut.iopq)
+let other = v(xdut.cn) - v(xdut.ionq)
 let quad_vce = (quad_vce + other - abs(quad_vce - other))/2
 let quad_vce_min_v = vecmin(quad_vce)
 let lob_hold_v = mean(v(xdut.lobp) - v(xdut.lobn))

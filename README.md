@@ -125,7 +125,8 @@ Other targets:
 | `make corners` | the specification rows over corners and mismatch |
 | `make crossings` | each block's shortest bench at the range crossings, and S11 under mismatch (recorded in doc/crossings.rst) |
 | `make tables` | npn13G2 g_m, f_T and V_BE against current density (tables/) |
-| `make sweep-rz` | the R_Z = R_P sweep recorded in doc/rz_sweep.rst |
+| `make sweep-levers` | the noise levers R_Z = R_P and K swept on the drawn core at the five corners, recorded in doc/nf_levers.rst (not run in CI, about 55 minutes on 8 cores) |
+| `make nf-floor` | the hand model of the noise figure against R_Z = R_P at slow_hot, tabled in doc/failures/noise-figure.rst |
 | `make linearity` | the two-tone runs behind doc/linearity.rst: IF loads, the held quad, a forced LO of set swing, common mode and source resistance, and the held stage's V_BC onset (not run in CI) |
 
 ## Sign-off
@@ -177,6 +178,6 @@ are that run's figures.
 | layout/ | the core's layout script (core.py, kit.py and one file a block), the latch-up check, the picture renderer and the area estimate |
 | tests/ | unit tests of klomix and of the latch-up check; tests/cases holds inputs written by the project, tests/faults the planted faults |
 | tables/ | npn13G2 current-density tables and their generator |
-| sweeps/ | recorded design sweeps (R_Z, LO amplitude), the crossing configuration and the datasheet's curves |
+| sweeps/ | recorded design sweeps (the noise levers, LO amplitude), the noise floor's hand model, the crossing configuration and the datasheet's curves |
 | doc/ | datasheet and its curves, design review, crossings, sweeps, failure notes, layout pictures |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
