@@ -29,7 +29,7 @@ cload ifp ifn 2p
 * the default reltol here: with 1e-4 the quad's step size collapsed at 0 dBm and -40 C
 * rshunt: the drawn rf_stage's tied dummy HBTs, every terminal on GND, left the operating
 * point singular at fast_hot and 125 C
-.options method=gear rshunt=1e12
+.options method=gear rshunt=1e10
 
 .control
 set num_threads=1

@@ -168,4 +168,4 @@ def test_mixer_decks_are_found():
 @pytest.mark.parametrize("deck", MIXER_DECKS)
 def test_mixer_deck_shunts_every_node(deck):
     options = re.findall(r"^\.options\s(.*)$", (ROOT / deck).read_text(), re.IGNORECASE | re.MULTILINE)
-    assert any(re.search(r"\brshunt=1e12\b", line) for line in options), f"{deck} sets no rshunt=1e12"
+    assert any(re.search(r"\brshunt=1e10\b", line) for line in options), f"{deck} sets no rshunt=1e10"

@@ -19,7 +19,7 @@ R      NF tt NF       NF       IIP3 2 pF   IIP3 4 pF   IIP3 4 pF   IIP3 core   I
 (ohm)        slow_hot fast_hot slow_cold   slow_cold   fast_cold   slow_cold   slow_hot
 ====== ===== ======== ======== =========== =========== =========== =========== =========
 20     9.17  10.46    10.12    +9.07       +5.96       +5.71       +11.41      +13.36
-19     9.00  10.31    9.95     +12.58      +6.83       +5.91       +14.16      +10.18
+19     9.00  10.30    9.95     +12.58      +6.83       +5.91       +14.16      +10.18
 18     8.84  10.16    9.78     +9.21       +6.96       +5.89       +8.11       +6.82
 16     8.59  9.91     9.52     +4.32       +4.26       +4.74       +3.76       +3.51
 ====== ===== ======== ======== =========== =========== =========== =========== =========
@@ -38,7 +38,7 @@ line stood 9.6 dB over the record's floor, under the 10 dB that klomix.twotone r
 the own row iip3_load_1pf would fail there for want of a figure. The highest V_CE at 3.6 V
 and 125 C rises from 1.37 to 1.44 V between 20 and 16 ohm, so the stack needed no re-split.
 
-19 ohm would buy 0.15 dB at slow_hot (10.31 dB) and leave tt at 9.00 dB, still over 9 dB, for
+19 ohm would buy 0.16 dB at slow_hot (10.30 dB) and leave tt at 9.00 dB, still over 9 dB, for
 the target's margin and an unreadable record. The change was not kept, and R_Z = R_P stays
 at 20 ohm. Review case 17 of the plan (no intercept to spend) holds on the drawn core.
 

@@ -46,9 +46,12 @@ Each attempt has its own record with what changed, its figures and the run:
    0.55 and 0.97 dB off at tt, but IIP3 fell to +5.2 and +2.2 dBm.
 4. doc/failures/nf-attempt-4.rst: R_L from 255 to 273 ohm, to the gain ceiling at
    fast_cold. 0.09 to 0.11 dB off; kept.
-5. doc/failures/nf-attempt-5.rst: R_Z = R_P at 18 and 16 ohm on the drawn core.
-6. doc/failures/nf-attempt-6.rst: the mirror ratio K = 1.2 and 1.4 with the ION feed, at the
-   same gain.
+5. doc/failures/nf-attempt-5.rst: R_Z = R_P at 19, 18 and 16 ohm on the drawn core, about
+   0.15 dB an ohm. 19 ohm keeps every row but only 0.18 dB of the core's +10 dBm target at
+   slow_hot, 18 ohm misses that target and 16 ohm the +5 dBm row; not kept.
+6. doc/failures/nf-attempt-6.rst: the mirror ratio K = 1.2 and 1.4 with an ideal ION feed, at
+   the same gain, 0.2 and 0.4 dB off; the IF pins' intercept falls faster than with R_Z, and
+   the lever was not built.
 
 The floor
 ---------
@@ -103,8 +106,11 @@ this topology reaches 9 dB at slow_hot only near R = 11 ohm, and its floor at R 
 made by r_e alone) is about 8.1 dB with the IF stage as it is. The mirror's shot noise is then
 still as large as the source's own noise (1.19 units), because g_m is fixed by the match.
 
-The review's estimate of the levers, about 0.6 dB at slow_hot, is weighed against the
-attempts below.
+The review's estimate of the levers, about 0.6 dB at slow_hot, is not borne out. R_L at the
+ceiling took 0.11 dB off there, and the better lever, R_Z = R_P, 0.16 dB more at 19 ohm, the
+last point that keeps the core's target: 0.27 dB in all, against the 1.58 dB needed. Spending
+the intercept down to the +5 dBm rows (18 ohm) would give 0.41 dB, and K at its bound of
+about 1.4, with a feed that adds nothing, 0.50 dB while missing the 4 pF row.
 
 Result
 ------

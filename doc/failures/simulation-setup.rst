@@ -129,7 +129,9 @@ Once R_L rose to 273 ohm, the op, twotone and p1db benches found no operating po
 fast_hot and 125 C (gmin and source stepping failed, then the transient start). ngspice named
 the internal nodes of the drawn rf_stage's six tied dummies, whose four terminals all sit on
 GND, and with those six devices taken out of the extracted netlist the point was found at
-once. Every deck that simulates the mixer now sets ``rshunt=1e12``, a 1 Tohm shunt from each
-node to ground that carries 3.6 pA at most and whose noise lies some 90 dB under the
-source's; ``rshunt=1e15`` cleared the op bench but not the two-tone start. A unit test
+once. Every deck that simulates the mixer now sets ``rshunt=1e10``, a 10 Gohm shunt from each
+node to ground. It carries 0.36 nA at most, some 15 nA over the whole mixer against the
+off current's 0.07 to 2.97 uA, and its noise lies some 80 dB under the source's. The first
+values tried held only some decks: 1e15 cleared the op bench but not the two-tone start, and
+1e12 the two-tone start but not the model bench's held deck at fast_hot. A unit test
 (tests/test_benches.py) requires the option in every such deck.

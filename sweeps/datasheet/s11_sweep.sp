@@ -24,7 +24,7 @@ cload ifp ifn 2p
 
 * rshunt: the drawn rf_stage's tied dummy HBTs, every terminal on GND, left the operating
 * point singular at fast_hot and 125 C
-.options rshunt=1e12
+.options rshunt=1e10
 .control
 set num_threads=1
 set wr_singlescale
