@@ -3,8 +3,8 @@ klomixcore datasheet
 
 klomixcore is a double-balanced active receive mixer for 860 to 930 MHz on IHP SG13G2. A
 tee-padded micromixer input stage (R_Z = R_P = 20 ohm, I_Z = 650 uA at 27 C) feeds a
-four-HBT switching quad, whose collectors share a resistive load (R_L = 255 ohm under
-R_CM = 69 ohm) with a 1.53 pF IF filter, which puts the differential pole near 190 MHz.
+four-HBT switching quad, whose collectors share a resistive load (R_L = 273 ohm under
+R_CM = 69 ohm) with a 1.43 pF IF filter, which puts the differential pole near 190 MHz.
 Emitter followers of 1.4 mA drive the IF pins. A delta-V_BE PTAT cell with start-up and
 enable biases every block, and a limiting buffer with an open-loop common-mode law drives the
 quad from 173 ohm with a PTAT swing of about +-90 mV a side at 27 C. With EN low every block
@@ -94,7 +94,7 @@ not a row of the specification.
      - fast_hot
    * - S11, worst 860 to 930 MHz (dB)
      - -10 or less
-     - -34.1
+     - -34.2
      - -28.6
      - -13.5
      - -15.1
@@ -108,59 +108,59 @@ not a row of the specification.
      - 57.1
    * - conversion gain, two tones (dB)
      - 3 to 10
-     - 8.50
-     - 8.40
-     - 6.79
-     - 9.27
-     - 8.56
+     - 9.09
+     - 8.99
+     - 7.37
+     - 9.86
+     - 9.15
    * - IIP3 (dBm)
      - +5 or more
-     - +11.7
-     - +9.3
-     - +14.6
-     - +10.6
-     - +12.5
+     - +11.2
+     - +9.0
+     - +13.9
+     - +10.3
+     - +12.1
    * - IIP3, 1 pF load (dBm)
      - +5 or more (own row)
-     - +14.1
+     - +13.8
      - +10.2
      - +15.8
-     - +13.4
-     - +16.1
+     - +13.2
+     - +15.8
    * - IIP3, 4 pF load (dBm)
      - +5 or more (own row)
-     - +7.4
-     - +6.4
-     - +8.6
-     - +6.3
-     - +8.4
+     - +6.9
+     - +5.9
+     - +8.0
+     - +5.8
+     - +7.9
    * - IIP3 at the quad collectors, CP-CN (dBm)
      - +10 or more (target)
-     - +16.8
-     - +11.4
+     - +16.6
+     - +11.3
      - +13.3
-     - +16.0
-     - +19.2
+     - +15.8
+     - +19.5
    * - input P1dB (dBm)
      - -6 or more
-     - +0.8
-     - -0.1
-     - +1.1
-     - +1.6
-     - +2.2
+     - +0.3
+     - -0.5
+     - +0.6
+     - +1.2
+     - +1.7
    * - amplifier-mode NF, estimate (dB)
      - 9 or less
-     - 9.26
-     - 8.60
-     - 10.57
+     - 9.17
      - 8.51
-     - 10.21
+     - 10.46
+     - 8.42
+     - 10.12
    * - supply current, LO running (mA)
      - 6 or less at tt
-     - 5.56
+     - 5.57
      - 4.67
-     - 4.84
-     - 6.75
+     - 4.85
+     - 6.76
      - 6.95
    * - start-up settling (us)
      - 5 or less
@@ -178,45 +178,45 @@ not a row of the specification.
      - 0
    * - highest static HBT V_CE at 3.6 V, 125 C (V)
      - 1.5 or less
-     - 1.379
-     - 1.387
-     - 1.387
+     - 1.364
      - 1.373
      - 1.373
+     - 1.358
+     - 1.358
    * - highest V_BC of Q1 and Q4, two tones (V)
      - 0.45 or less (own row)
-     - +0.02
-     - +0.34
-     - +0.22
+     - +0.03
+     - +0.35
+     - +0.23
      - -0.42
-     - -0.51
+     - -0.50
    * - supply current, EN low (uA)
      - 10 or less (own row)
-     - 1.40
-     - 0.07
-     - 1.97
-     - 1.84
-     - 2.97
+     - 1.42
+     - 0.18
+     - 2.01
+     - 1.85
+     - 3.06
    * - LO feedthrough at 800 MHz, v(IFP,IFN) (dBV)
      -
-     - -80.1
-     - -82.7
-     - -73.5
-     - -88.9
-     - -78.2
+     - -79.4
+     - -82.0
+     - -72.9
+     - -88.3
+     - -77.6
 
 The V_CE row is run at 3.6 V and 125 C on each process corner, so slow_cold and slow_hot
-share one result, as do fast_cold and fast_hot. Conversion gain spreads 2.48 dB over the
+share one result, as do fast_cold and fast_hot. Conversion gain spreads 2.49 dB over the
 corners, within the project's goal of 3 dB. Under ten fixed mismatch seeds at tt the gain lies
-between 8.10 and 8.63 dB and IIP3 between +10.9 and +13.8 dBm. IIP3 at CP-CN lies between
-+14.1 and +18.3 dBm at nine seeds; at the eighth the core's IM3 lines stood only 9.2 dB over
+between 8.69 and 9.22 dB and IIP3 between +10.5 and +13.0 dBm. IIP3 at CP-CN lies between
++14.2 and +18.6 dBm at nine seeds; at the eighth the core's IM3 lines stood only 5.9 dB over
 the record's floor, under the 10 dB that the measure needs, so no core figure was printed for
-it (its IF figures, 8.43 dB and +12.1 dBm, were printed; doc/failures, Simulation set-up
+it (its IF figures, 9.03 dB and +11.6 dBm, were printed; doc/failures, Simulation set-up
 failures, A mismatch seed too linear to read at the quad collectors). The off current is the
 mean over the 0.5 us before EN rises.
 
-The stretch row of +9 dBm IIP3 at the IF pins is met at every corner, lowest +9.27 dBm at
-slow_cold; the followers were raised from 1.25 to 1.4 mA for it, since with the redrawn core
+The stretch row of +9 dBm IIP3 at the IF pins is met at every corner, lowest +9.03 dBm at
+slow_cold (+9.27 dBm before R_L rose from 255 to 273 ohm); the followers were raised from 1.25 to 1.4 mA for it, since with the redrawn core
 their own IM3 sets the IF pins' intercept (+8.84 dBm at slow_cold at 1.25 mA, core extracted, ``signoff sim
 signoff/klomixcore.toml twotone --corner tt,slow_hot,slow_cold,fast_hot,fast_cold --samples
 0``, 2026-12-25). The target of +10 dBm at CP-CN (stretch row iip3_core) is met at every
@@ -228,19 +228,19 @@ The row's 0.45 V limit is the V_BC at which the held RF stage's IM3 has risen 1 
 of the core, Q1's V_BC limit).
 
 S11 was also computed with 200 fF across RFIN, standing for a pad and its ESD protection
-(s11_pad_worst_db of the s11 bench). It reads -26.6, -25.2, -13.2, -15.0 and -21.8 dB at
+(s11_pad_worst_db of the s11 bench). It reads -26.6, -25.1, -13.2, -15.0 and -21.8 dB at
 the five corners. The pad costs 0.2 dB at slow_hot, the worst corner, and 7.5 dB of the deep
 match at tt, so the row keeps 3.2 dB of margin with the pad.
 
-The LO feedthrough at the IF pins lies between -73.5 dBV (slow_hot) and -88.9 dBV (fast_cold)
-with nominal devices, within 1 dB of the schematic's at every corner. Under the ten mismatch
-seeds at tt it rises to -49.4 to -70.0 dBV: the devices' mismatch, not the layout, sets it.
+The LO feedthrough at the IF pins lies between -72.9 dBV (slow_hot) and -88.3 dBV (fast_cold)
+with nominal devices. Under the ten mismatch seeds at tt it rises to -48.8 to -69.4 dBV: the devices' mismatch, not the layout, sets it.
 
 The noise figure is an estimate from ``.noise`` with the quad held, because ngspice has no
 periodic noise analysis and its devices are silent in a transient. It misses the
 specification at tt, slow_hot and fast_hot. By the noise bench's split of the output noise
-power, 58 to 63 % comes from the RF stage (3 to 7 % from R_Z alone), 25 to 29 % from if_out
-(the IF load and followers) and 11 to 13 % from the source. The held estimate leaves out the
+power, 60 to 64 % comes from the RF stage (3 to 7 % from R_Z alone), 23 to 27 % from if_out
+(the IF load and followers) and 12 to 13 % from the source. The floor that this topology
+reaches, and the six attempts on it, are in doc/failures/noise-figure.rst. The held estimate leaves out the
 quad's own switching noise: a review run of the noise bench at 15 DC LO states, weighted by
 the LO waveform at the quad bases, added 0.12 dB at tt and 0.17 dB at slow_hot to it, on the
 core before its redraw. That run is not a bench of the project and was not repeated, and its
@@ -257,14 +257,14 @@ extracted column is the sign-off run above (rf_stage, quad and bias extracted).
 ========== =========== =========== ===== =========== ===========
 corner     CP-CN, sch. CP-CN, ext. loss  IF, sch.    IF, ext.
 ========== =========== =========== ===== =========== ===========
-tt         +17.78      +16.84      0.95  +11.44      +11.69
-slow_hot   +15.90      +13.26      2.63  +13.33      +14.56
-slow_cold  +11.69      +11.36      0.34  +9.22       +9.27
-fast_hot   +18.42      +19.23      -0.81 +12.26      +12.48
-fast_cold  +16.12      +15.95      0.17  +10.40      +10.61
+tt         +17.57      +16.62      0.95  +10.97      +11.21
+slow_hot   +15.95      +13.34      2.61  +12.78      +13.92
+slow_cold  +11.67      +11.31      0.36  +8.96       +9.03
+fast_hot   +18.59      +19.53      -0.94 +11.89      +12.10
+fast_cold  +16.08      +15.84      0.24  +10.04      +10.27
 ========== =========== =========== ===== =========== ===========
 
-The drawn core costs under 1 dB of the collectors' intercept at four corners and 2.63 dB at
+The drawn core costs under 1 dB of the collectors' intercept at four corners and 2.61 dB at
 slow_hot, where the RF stage's current is lowest. That is over the 1 dB that the layout aimed
 at; the npn13G2 cells' own metal on the emitter nodes accounts for 1.57 dB of it (Linearity of
 the core, The emitter nodes' wiring), and it stands among the open items. At the IF pins the
@@ -290,17 +290,17 @@ LVS included.
      - fast_hot
    * - rf_stage, S11 worst 860 to 930 MHz (dB)
      - -10 or less
-     - -34.1
+     - -34.2
      -
      - -13.5
      - -15.1
      -
    * - quad, single-tone conversion gain at -30 dBm (dB)
      - 3 to 10
-     - 8.50
+     - 9.10
      -
-     - 6.80
-     - 9.27
+     - 7.38
+     - 9.87
      -
    * - bias, start-up settling (us)
      - 5 or less
@@ -331,18 +331,18 @@ transistor columns of IIP3, P1dB and S11 repeat the table above.
      - fast_hot
    * - conversion gain, one tone at -30 dBm (dB)
      - transistors
-     - 8.50
-     - 8.41
-     - 6.79
-     - 9.27
-     - 8.56
+     - 9.09
+     - 9.00
+     - 7.38
+     - 9.87
+     - 9.15
    * -
      - model
-     - 8.40
-     - 8.26
-     - 6.73
-     - 9.14
-     - 8.48
+     - 8.99
+     - 8.86
+     - 7.32
+     - 9.73
+     - 9.07
    * - gain error, specification 0.5 or less (dB)
      - model
      - 0.11
@@ -352,51 +352,51 @@ transistor columns of IIP3, P1dB and S11 repeat the table above.
      - 0.08
    * - IIP3 (dBm)
      - transistors
-     - +11.7
-     - +9.3
-     - +14.6
-     - +10.6
-     - +12.5
+     - +11.2
+     - +9.0
+     - +13.9
+     - +10.3
+     - +12.1
    * -
      - model
-     - +9.2
-     - +8.3
-     - +9.0
-     - +10.2
-     - +11.8
+     - +8.7
+     - +7.9
+     - +8.5
+     - +11.0
+     - +10.7
    * - input P1dB (dBm)
      - transistors
-     - +0.8
-     - -0.1
-     - +1.1
-     - +1.6
-     - +2.2
+     - +0.3
+     - -0.5
+     - +0.6
+     - +1.2
+     - +1.7
    * -
      - model
-     - -0.6
-     - -1.5
-     - -0.8
-     - +0.5
-     - +2.1
+     - -1.1
+     - -1.8
+     - -1.2
+     - +1.2
+     - +0.9
    * - S11, worst 860 to 930 MHz (dB)
      - transistors
-     - -34.1
+     - -34.2
      - -28.6
      - -13.5
      - -15.1
      - -23.3
    * -
      - model
-     - -38.6
-     - -29.4
-     - -13.5
-     - -15.2
-     - -23.5
+     - -38.8
+     - -29.3
+     - -13.6
+     - -15.1
+     - -23.6
 
 The model follows the conversion gain within 0.15 dB at every corner. It places the
-compression 0.1 to 1.8 dB early, because it fits one cubic term to a clipping IF stage. Its
-IIP3 lies within 1.0 dB of the transistors' at slow_cold, fast_cold and fast_hot, and 2.5 dB
-(tt) and 5.6 dB (slow_hot) below it. The model's noise figure lies within 0.03 dB of the
+compression 0.0 to 1.8 dB early, because it fits one cubic term to a clipping IF stage. Its
+IIP3 lies within 1.4 dB of the transistors' at slow_cold, fast_cold and fast_hot, and 2.6 dB
+(tt) and 5.4 dB (slow_hot) below it. The model's noise figure lies within 0.03 dB of the
 transistors' amplifier-mode estimate, since its noise source is taken from the same
 ``.noise`` run.
 
@@ -405,7 +405,11 @@ Curves
 
 Every curve is drawn by ``make datasheet`` (sweeps/datasheet.py) from the runs it makes with
 ``signoff sim sweeps/datasheet.toml`` on the extracted core, 2026-12-25. The command of each
-run is in build/datasheet/curves.json.
+run is in build/datasheet/curves.json. The curves and the figures read from them in this
+section, and the LO-amplitude sweep below, were made with R_L = 255 ohm and have not been
+redrawn since R_L rose to 273 ohm. That change raised the gain by 0.58 to 0.59 dB and lowered
+the noise figure by 0.09 to 0.11 dB at every corner (Figures by corner above), and moved the
+intercepts as the tables above show.
 
 .. image:: curve_compression.png
 
@@ -452,7 +456,8 @@ LO amplitude
 ------------
 
 Conversion gain and IIP3 against the LO level, two tones of -25 dBm, transistors with the
-core extracted and the model beside each point (``make sweep-lo``, 2026-12-25). Every point
+core extracted and the model beside each point (``make sweep-lo``, 2026-12-25, R_L = 255 ohm,
+not rerun since). Every point
 and its run are listed in the LO-amplitude sweep document. The level is the peak-to-peak
 swing of each LO source, 0.4 V in every other figure here.
 
@@ -531,8 +536,7 @@ k3                           amplifier-mode single tone at 100 MHz, -30 to +3 dB
                              1 dB compressed, then k3 = a3 follower_gain^2 / a1^3
 ============================ =====================================================================
 
-Parameters by corner, from the model bench of the same sign-off run (core extracted). The model
-stage of ``make sweep-lo`` (2026-12-25) measured the same values at tt and slow_cold.
+Parameters by corner, from the model bench of the same sign-off run (core extracted).
 
 .. list-table::
    :header-rows: 1
@@ -553,14 +557,14 @@ stage of ``make sweep-lo`` (2026-12-25) measured the same values at tt and slow_
      - 9.63
      - 10.55
      - 6.38
-     - 14.03
+     - 14.04
      - 8.63
    * - rl (ohm)
-     - 507
-     - 458
-     - 753
-     - 347
-     - 572
+     - 543
+     - 490
+     - 806
+     - 372
+     - 612
    * - follower_gain
      - 0.972
      - 0.971
@@ -569,16 +573,16 @@ stage of ``make sweep-lo`` (2026-12-25) measured the same values at tt and slow_
      - 0.973
    * - pole (MHz)
      - 183
-     - 185
+     - 184
      - 112
-     - 300
-     - 181
+     - 299
+     - 180
    * - k3 (1/V^2)
-     - -0.210
-     - -0.290
-     - -0.221
      - -0.206
-     - -0.102
+     - -0.279
+     - -0.215
+     - -0.153
+     - -0.115
    * - vsw (mV)
      - 65.3
      - 54.0
@@ -586,16 +590,16 @@ stage of ``make sweep-lo`` (2026-12-25) measured the same values at tt and slow_
      - 52.1
      - 83.7
    * - lo_gain
-     - 1.71
+     - 1.72
      - 1.47
      - 1.78
-     - 1.67
-     - 1.96
+     - 1.68
+     - 1.97
    * - lo_amplitude (V)
      - 0.180
-     - 0.136
+     - 0.137
      - 0.231
-     - 0.148
+     - 0.149
      - 0.249
    * - rlo (kohm)
      - 5.30
@@ -616,23 +620,23 @@ stage of ``make sweep-lo`` (2026-12-25) measured the same values at tt and slow_
      - 3.04
      - 2.62
    * - vocm (V)
-     - 1.92
+     - 1.91
+     - 1.61
      - 1.62
-     - 1.63
-     - 2.52
-     - 2.52
+     - 2.51
+     - 2.50
    * - idd, quad held (mA)
-     - 5.53
+     - 5.54
      - 4.63
      - 4.82
      - 6.72
-     - 6.92
+     - 6.93
    * - noise_density (nV/rtHz)
-     - 1.23
-     - 1.08
-     - 1.74
-     - 0.91
-     - 1.47
+     - 1.22
+     - 1.07
+     - 1.72
+     - 0.90
+     - 1.45
 
 vsw lies 22 to 34 % above 2 V_T (40, 52 and 69 mV at -40, 27 and 125 C), the width of an
 ideal pair. The difference was not traced to its parts. The LO buffer's small-signal gain
@@ -651,8 +655,9 @@ Design figures
 
 Transistors, core extracted, from the project's own printed figures of the same sign-off run
 (``signoff run signoff/klomixcore.toml``, the CI run of 2026-12-25): iz_ua and lob_hold_v of the s11 bench,
-vce_peak_v and follower_min_ma of the twotone bench, quad_vce_min_v and rf_vce_min_v of the
-p1db bench, nf_900mhz_db of the noise bench and vce_max_cold_v of the op bench.
+vce_peak_v, follower_min_ma, quad_iop_min_ma, quad_ion_min_ma and vce_peak_q4_v of the
+twotone bench, the same emitter currents, vce_peak_q4_v, quad_vce_min_v and rf_vce_min_v of
+the p1db bench, nf_900mhz_db of the noise bench and vce_max_cold_v of the op bench.
 
 .. list-table::
    :header-rows: 1
@@ -664,11 +669,11 @@ p1db bench, nf_900mhz_db of the noise bench and vce_max_cold_v of the op bench.
      - fast_cold
      - fast_hot
    * - I_Z, Q1 collector current (uA)
-     - 634
-     - 537
+     - 635
+     - 538
      - 544
-     - 735
-     - 772
+     - 736
+     - 773
    * - LO swing held, v(LOBP,LOBN) (V)
      - 0.18
      - 0.14
@@ -676,32 +681,48 @@ p1db bench, nf_900mhz_db of the noise bench and vce_max_cold_v of the op bench.
      - 0.15
      - 0.25
    * - highest transient V_CE, two tones (V)
-     - 1.24
-     - 1.18
-     - 1.26
-     - 1.33
-     - 1.43
-   * - lowest follower current, two tones (mA)
-     - 1.11
-     - 0.89
-     - 1.07
      - 1.23
-     - 1.43
+     - 1.17
+     - 1.25
+     - 1.33
+     - 1.42
+   * - lowest follower current, two tones (mA)
+     - 1.09
+     - 0.87
+     - 1.05
+     - 1.20
+     - 1.41
+   * - lowest quad emitter current of a side, two tones (mA)
+     - 0.21
+     - 0.14
+     - 0.16
+     - 0.26
+     - 0.32
+   * - Q4's highest V_CE, two tones (V)
+     - 0.84
+     - 0.56
+     - 0.57
+     - 1.33
+     - 1.29
    * - lowest quad V_CE at -6 dBm (V)
-     - 0.51
-     - 0.49
-     - 0.49
-     - 0.68
-     - 0.67
+     - 0.47
+     - 0.45
+     - 0.44
+     - 0.64
+     - 0.62
    * - NF at 900 MHz, amplifier mode (dB)
-     - 12.41
-     - 12.20
-     - 16.25
-     - 9.99
-     - 13.01
+     - 12.08
+     - 11.84
+     - 15.81
+     - 9.77
+     - 12.70
 
-At 3.6 V and -40 C the highest static V_CE is 1.305 to 1.313 V. At -6 dBm the RF stage's
-lowest V_CE (Q1 and Q4) is 0.76, 0.50, 0.46, 1.27 and 1.18 V at the five corners. The quad's
+At 3.6 V and -40 C the highest static V_CE is 1.302 to 1.308 V. At -6 dBm the RF stage's
+lowest V_CE (Q1 and Q4) is 0.74, 0.48, 0.44, 1.25 and 1.16 V at the five corners, and each
+quad side's emitter current falls to within 21 uA of zero once a cycle, the class-AB input
+stage cutting one side off, while Q4's V_CE peaks at 0.59 to 1.34 V. The quad's emitter
+currents are read through the 5.0 and 5.4 ohm stub resistances that spice/klomixcore.spice
+gives the IOP and ION routes. The quad's
 lowest V_CE is the own row quad_headroom, 0.3 V or more, met at every corner. The NF at
 900 MHz equals the noise curve's value there, well above the IF pole.
 
@@ -718,7 +739,8 @@ tracks at right angles, strapped above (IOP) and below (ION) where rf_stage's bu
 The IOP and ION routes between the two cells are short stubs, estimated in
 spice/klomixcore.spice as 0.2 and 0.3 fF from the distance between the quad's straps and
 rf_stage's buses (2.1 and 3.9 um of 0.4 um Metal3, 0.067 fF/um with the kit's extraction
-coefficients) and one via stack each.
+coefficients) and one via stack each, and as 5.0 and 5.4 ohm from the same Metal3 (0.088
+ohm/sq) and two 9 ohm Via3 cuts in parallel.
 
 Wiring of the emitter nodes, ``make wiring`` (layout/wiring.py on the cells that ``signoff
 extract`` draws out of the layout, capacitance only), 2026-12-25:
@@ -753,11 +775,11 @@ block        devices (um2)  drawn (um2)        outline
 rf_stage     30437          55435              384 x 144 um, from LVS
 quad         762            1200               36 x 34 um, from LVS
 bias         1920           6416               130 x 50 um, from LVS
-if_out       3876           6100 to 12900      estimate, not drawn
+if_out       3803           6000 to 12700      estimate, not drawn
 lo_buffer    2148           3400 to 7200       estimate, not drawn
 ============ ============== ================== ==========================================
 
 The RF stage's six decoupling capacitors (40 pF) hold 26,600 um2 of MIM in it; its two rows
 around the quad's channel cost 12,900 um2 over the one-row form that it replaced. The five
-blocks come to an estimated 73,000 to 83,000 um2 before the routes between them and the
+blocks come to an estimated 72,000 to 83,000 um2 before the routes between them and the
 pads.

@@ -289,29 +289,33 @@ row names another run. The runs that located the IM3 source are in doc/linearity
      - Blocks idd.
      - Feed (K - 1)·I_Z into ION from VCC by a degenerated sg13_hv PMOS source; do R_Z = R_P
        first.
-     - Not built yet: covered by idd at tt and the noise bench's shares once noise
-       cancelling is built (nf attempts 4 and on).
-     - Open.
+     - The K points of doc/nf_levers.rst, whose ideal feed draws its current from VCC.
+     - Closed without building: K stays 1 after the lever sweep (case 32,
+       doc/failures/nf-attempt-6.rst).
    * - 25
      - Case 11: at 2.7 V, -40 C and -6 dBm with K = 1.86 the ION quad pair runs past its
        f_T peak and its V_CE falls to 0.17 V.
      - Margin; quad_headroom and P1dB at risk.
      - The ION feed keeps I_Z a side in the quad; about 3 pF a side from CP and CN to VCC.
-     - Not built yet: quad_headroom and p1db will cover it.
-     - Open.
+     - quad_headroom and p1db at every corner; the K points of doc/nf_levers.rst.
+     - Closed without building: K stays 1 (case 32).
    * - 26
      - Case 13: an added source that stays on with EN low, or an unfiltered mirror gate,
        breaks idd_off or adds noise.
      - Margin; idd_off and nf at risk.
      - Switch the ION feed with EN and filter its gate below 1 MHz.
-     - Not built yet: idd_off and the noise bench's shares will cover it.
-     - Open.
+     - The K points of doc/nf_levers.rst, whose feed copies its current through a 0.16 Hz
+       low-pass; an unfiltered copy of QZ2's current added 1.5 dB at slow_hot (doc/failures,
+       Simulation set-up failures).
+     - Closed without building: K stays 1 (case 32).
    * - 27
      - Case 14: noise cancelling alone yields about 0.6 dB, less than R_Z = R_P at 12 ohm.
      - Minor; the levers' order.
      - R_Z = R_P first, then K, then R_L at the gain ceiling.
-     - Not built yet: the nf attempt records 4 and on.
-     - Open.
+     - doc/failures/nf-attempt-4.rst to nf-attempt-6.rst.
+     - R_L first (0.11 dB at slow_hot), then the sweep of both levers: K = 1.4 with an ideal
+       feed took 0.39 dB off at slow_hot but missed the 4 pF row, R_Z = R_P at 19 ohm 0.16 dB
+       with every row kept. Neither was kept (doc/failures/noise-figure.rst).
 
 Review of the emitter-node wiring
 ---------------------------------
@@ -366,3 +370,73 @@ The runs are in doc/linearity.rst (Linearity of the core, The emitter nodes' wir
      - Not built yet: the later top cell (signoff/top.limits.toml, item ``top`` in
        signoff/pending). Until then the routes are estimates in spice/klomixcore.spice.
      - Open.
+
+Review of the noise levers
+--------------------------
+
+These cases are the findings of a review of the missed noise figure and of the plan's third
+phase (Design review of the plan, section Third phase, cases 15 to 18), with what covers
+each. The figures are from ``make sweep-levers`` (doc/nf_levers.rst) and the noise bench,
+core extracted, as named in each attempt record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 22 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 31
+     - The gain spreads 2.48 dB over the corners, mostly through the IF pole: R_L is rsil
+       (+14 % at the slow corners, +3100 ppm/K) and C_IF is MIM, so the pole falls to
+       112 MHz at slow_hot and rises to 299 MHz at fast_cold (the model bench's fits), which
+       alone is 2.1 dB of the spread at 100 MHz.
+     - Margin on gain_spread_db; flattening it would buy about 0.1 dB of noise figure.
+     - Keep the pole, so that the 4 pF intercept holds; R_L rises only to the 10 dB ceiling
+       at fast_cold.
+     - The gain rows and the spread goal at every corner; doc/failures/nf-attempt-4.rst.
+     - Spread 2.49 dB, 7.37 dB at slow_hot to 9.86 dB at fast_cold (CI run of 2026-12-25,
+       core extracted, R_L = 273 ohm); the pole costs 2.55 dB at slow_hot and 0.46 dB at
+       fast_cold at 100 MHz.
+   * - 32
+     - Plan case 15: a constant ION feed of (K - 1) I_Z does not follow the signal, so the
+       ION quad pair starves at the two-tone peaks at slow_cold and Q4's V_CE rises at
+       -6 dBm.
+     - Blocks iip3 and vce_max at the corners if K is raised.
+     - K at most (1 - i2/2)/(1 - i2); the twotone and p1db benches print the lowest emitter
+       current of each quad side (quad_iop_min_ma, quad_ion_min_ma) and Q4's peak V_CE
+       (vce_peak_q4_v), read through the emitter stubs' resistance in
+       spice/klomixcore.spice.
+     - twotone and p1db at every corner; the K points of doc/nf_levers.rst.
+     - At slow_cold the ION pair's lowest emitter current falls from 0.16 mA at K = 1 to 0.10
+       and 0.05 mA at K = 1.2 and 1.4, and the IF pins' intercept with it (4 pF: +5.90,
+       +5.29, +4.36 dBm). Q4's peak V_CE stays at 1.34 V or under. K stays 1.
+   * - 33
+     - Plan case 16: flattening the gain moves the IF pole, and R_L's noise passes through
+       that pole with the signal.
+     - The plan's estimate (0.5 dB) was wrong.
+     - As case 31.
+     - doc/failures/nf-attempt-4.rst.
+     - R_L 255 to 273 ohm took 0.09 to 0.11 dB off (9.17, 10.46 and 10.12 dB at tt,
+       slow_hot and fast_hot, core extracted) and 0.5 dB off the 4 pF intercept at
+       fast_cold (+5.75 dBm).
+   * - 34
+     - Plan case 17: R_Z = R_P below 20 ohm has no intercept to spend against the core's
+       +10 dBm target.
+     - Blocks iip3 and the core target if both levers are used.
+     - Sweep R_Z on the redrawn core at slow_cold, slow_hot and fast_cold with the 4 pF load;
+       spend any surplus on one lever only.
+     - doc/failures/nf-attempt-5.rst and the R_Z points of doc/nf_levers.rst.
+     - Confirmed. 18 ohm misses the target at slow_cold and slow_hot (+8.1 and +6.8 dBm),
+       16 ohm the +5 dBm row. 19 ohm keeps 0.18 dB of the target at slow_hot for 0.15 dB of
+       noise figure and was not kept.
+   * - 35
+     - Plan case 18: a lower I_Z lifts the quad's V_CE at 3.6 V and 125 C toward 1.5 V.
+     - Blocks vce_max.
+     - Re-split the stack's voltage at each point and run the op bench there.
+     - The op bench at every point of doc/nf_levers.rst.
+     - Not met as a fault: the highest V_CE rises from 1.37 to 1.44 V between 20 and 16 ohm
+       (IBRF 65 to 50 uA), so no re-split was needed.

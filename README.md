@@ -41,32 +41,32 @@ and `make model`). Worst and best over the corners.
 
 | figure | specification | transistors, worst | transistors, best | model, worst to best | status |
 |---|---|---|---|---|---|
-| S11, 860 to 930 MHz | -10 dB or less | -13.5 dB (slow_hot) | -34.1 dB | -13.5 to -38.6 dB | met |
-| conversion gain, two tones | 3 to 10 dB, spread 3 dB or less | 6.79 to 9.27 dB | spread 2.48 dB | | met |
-| conversion gain, one tone at -30 dBm | 3 to 10 dB | 6.79 dB (slow_hot) | 9.27 dB | 6.73 to 9.14 dB | met |
-| IIP3, two tones of -25 dBm | +5 dBm or more (stretch +9) | +9.3 dBm (slow_cold) | +14.6 dBm | +8.3 to +11.8 dBm | met, stretch met |
-| IIP3, ten mismatch seeds at tt | +5 dBm or more | +10.9 dBm | +13.8 dBm | | met |
-| input P1dB | -6 dBm or more | -0.1 dBm (slow_cold) | +2.2 dBm | -1.5 to +2.1 dBm | met |
-| amplifier-mode NF, estimate | 9 dB or less (stretch 7.5) | 10.57 dB (slow_hot) | 8.51 dB | equal by construction | **missed** at tt (9.26), slow_hot, fast_hot |
-| highest HBT V_CE, 3.6 V, 125 C | 1.5 V or less | 1.387 V | 1.373 V | | met |
-| supply current, tt, 3.0 V, 27 C | 6 mA or less | 5.56 mA | | | met |
+| S11, 860 to 930 MHz | -10 dB or less | -13.5 dB (slow_hot) | -34.2 dB | -13.6 to -38.8 dB | met |
+| conversion gain, two tones | 3 to 10 dB, spread 3 dB or less | 7.37 to 9.86 dB | spread 2.49 dB | | met |
+| conversion gain, one tone at -30 dBm | 3 to 10 dB | 7.38 dB (slow_hot) | 9.87 dB (fast_cold) | 7.32 to 9.73 dB | met |
+| IIP3, two tones of -25 dBm | +5 dBm or more (stretch +9) | +9.03 dBm (slow_cold) | +13.9 dBm | +7.9 to +11.0 dBm | met, stretch met |
+| IIP3, ten mismatch seeds at tt | +5 dBm or more | +10.5 dBm | +13.0 dBm | | met |
+| input P1dB | -6 dBm or more | -0.5 dBm (slow_cold) | +1.7 dBm | -1.8 to +1.2 dBm | met |
+| amplifier-mode NF, estimate | 9 dB or less (stretch 7.5) | 10.46 dB (slow_hot) | 8.42 dB | equal by construction | **missed** at tt (9.17), slow_hot, fast_hot (10.12) |
+| highest HBT V_CE, 3.6 V, 125 C | 1.5 V or less | 1.373 V | 1.358 V | | met |
+| supply current, tt, 3.0 V, 27 C | 6 mA or less | 5.57 mA | | | met |
 | start-up settling | 5 us or less | 1.43 us | 0.80 us | | met |
 | IF output impedance peaking | 1 dB or less | 0 dB | 0 dB | | met |
 | model against transistors, one-tone gain | 0.5 dB or less | | | 0.15 dB (slow_cold) to 0.06 dB | met |
-| off current, EN low (own row) | 10 uA or less | 2.97 uA | 0.07 uA | | met |
-| lowest quad V_CE at -6 dBm (own row) | 0.3 V or more | 0.49 V | 0.68 V | | met |
-| highest V_BC of Q1 and Q4, two tones (own row) | 0.45 V or less | +0.34 V (slow_cold) | -0.51 V | | met |
-| IIP3 at the IF pins with 1 pF (own row) | +5 dBm or more | +10.2 dBm (slow_cold) | +16.1 dBm | | met |
-| IIP3 at the IF pins with 4 pF (own row) | +5 dBm or more | +6.3 dBm (fast_cold) | +8.6 dBm | | met |
-| IIP3 at the quad collectors (target) | +10 dBm or more | +11.4 dBm (slow_cold) | +19.2 dBm | | met |
-| drawn core's loss of IIP3 at the quad collectors (own target) | 1 dB or less at tt and slow_hot | 2.63 dB (slow_hot) | 0.95 dB (tt) | | **missed** at slow_hot |
+| off current, EN low (own row) | 10 uA or less | 3.06 uA | 0.18 uA | | met |
+| lowest quad V_CE at -6 dBm (own row) | 0.3 V or more | 0.44 V | 0.64 V | | met |
+| highest V_BC of Q1 and Q4, two tones (own row) | 0.45 V or less | +0.35 V (slow_cold) | -0.50 V | | met |
+| IIP3 at the IF pins with 1 pF (own row) | +5 dBm or more | +10.2 dBm (slow_cold) | +15.8 dBm | | met |
+| IIP3 at the IF pins with 4 pF (own row) | +5 dBm or more | +5.75 dBm (fast_cold) | +8.0 dBm | | met |
+| IIP3 at the quad collectors (target) | +10 dBm or more | +11.3 dBm (slow_cold) | +19.5 dBm | | met |
+| drawn core's loss of IIP3 at the quad collectors (own target) | 1 dB or less at tt and slow_hot | 2.61 dB (slow_hot) | 0.95 dB (tt) | | **missed** at slow_hot |
 
 The intercept is set by the quad's switching, not by the RF stage, and the load no longer
 carries it. doc/linearity.rst records the runs that showed this and the changes that
 followed: a smaller LO swing (about +-90 mV a side from 173 ohm), the IF pole lowered to
 190 MHz, and the core redrawn around short emitter nodes. The redrawn core holds +10 dBm at
 the quad collectors at every corner. Against the schematic it loses 0.95 dB at tt and
-2.63 dB at slow_hot, where the npn13G2 cells' own metal alone costs 1.57 dB; after three
+2.61 dB at slow_hot, where the npn13G2 cells' own metal alone costs 1.57 dB; after three
 recorded attempts (doc/failures/iip3-core-attempt-1.rst to -3) that loss stays in
 signoff/pending. The followers run at 1.4 mA so that their own IM3 keeps the IF pins over
 +9 dBm at slow_cold.
@@ -80,8 +80,8 @@ schematics (`signoff run signoff/BLOCK.toml`, 2026-12-25):
 
 | block | row | tt | second corner | third corner | area (LVS) |
 |---|---|---|---|---|---|
-| rf_stage | S11, at most -10 dB | -34.1 dB | -13.5 dB (slow_hot) | -15.1 dB (fast_cold) | 55435 um2 (384 x 144 um) |
-| quad | conversion gain, 3 to 10 dB | 8.50 dB | 6.80 dB (slow_hot) | 9.27 dB (fast_cold) | 1200 um2 (36 x 34 um) |
+| rf_stage | S11, at most -10 dB | -34.2 dB | -13.5 dB (slow_hot) | -15.1 dB (fast_cold) | 55435 um2 (384 x 144 um) |
+| quad | conversion gain, 3 to 10 dB | 9.10 dB | 7.38 dB (slow_hot) | 9.87 dB (fast_cold) | 1200 um2 (36 x 34 um) |
 | bias | start-up, at most 5 us | 1.09 us | 1.43 us (slow_cold) | 0.79 us (fast_hot) | 6416 um2 (130 x 50 um) |
 
 rf_stage lies in two rows around a channel that holds the quad, so that the quad's emitter
@@ -89,9 +89,14 @@ nodes IOP and ION stay short: `make wiring` prints their wiring from the extract
 18.87 fF on IOP and 17.11 fF on ION with 0.64 fF between them (2026-12-25; the datasheet's
 layout notes hold the breakdown). The decoupling capacitors hold 26,600 um2 of MIM in the
 RF stage. if_out and lo_buffer are not drawn; the datasheet estimates them from their
-devices. The noise figure stays in signoff/pending with its best figures;
-doc/failures/noise-figure.rst gives its cause, and doc/failures/nf-attempt-1.rst to
-nf-attempt-3.rst record the three attempts, one a file. The datasheet (doc/datasheet.rst)
+devices. The noise figure stays in signoff/pending with its best figures.
+doc/failures/nf-attempt-1.rst to nf-attempt-6.rst record six attempts, one a file: R_L went
+to the 10 dB gain ceiling at fast_cold (255 to 273 ohm, 0.1 dB), and the sweep of the two
+micromixer levers on the drawn core (`make sweep-levers`, doc/nf_levers.rst) found no step
+of R_Z = R_P or of the mirror ratio that keeps the intercept rows and targets for more than
+0.16 dB. doc/failures/noise-figure.rst analyses the floor: at slow_hot the RF stage alone
+would read 9.0 dB behind a noiseless IF stage, and 9 dB needs R_Z = R_P near 11 ohm, where
+the intercept is lost. The datasheet (doc/datasheet.rst)
 gives every figure by corner with its source, the schematic and extracted intercepts side by
 side, the model and its parameters, the curves, the layout and the area, doc/sweep_lo.rst
 the LO-amplitude sweep, doc/crossings.rst the range crossings and mismatch runs, and
@@ -159,8 +164,8 @@ CI, and LU.b stays open in signoff/pending as a 'tool:' row.
 
 CI (`.ci/run`) installs requirements.txt and runs `make test`, which prints the open items of
 signoff/pending before the sign-off runs. On a clean clone with an empty HOME, with the
-locked limits beside it, it took 19 min 10 s of wall time on 8 cores (2026-12-25, against an
-aim of 30 minutes). .ci/run exited 0: 204 unit tests passed with the one listed miss,
+locked limits beside it, it took 16 min 49 s of wall time on 8 cores (2026-12-25, against an
+aim of 30 minutes). .ci/run exited 0: 223 unit tests passed with the one listed miss,
 rf_stage, quad and bias gave SIGNOFF PASS, if_out and lo_buffer SIGNOFF OPEN with their
 undrawn layouts open, and klomixcore SIGNOFF OPEN with only nf open. model_gain was met at
 every corner (0.06 to 0.15 dB), the own rows rf_headroom, iip3_load_1pf and iip3_load_4pf
