@@ -47,5 +47,5 @@ The run
 ``make sweep-levers`` (sweeps/nf_levers.py) on 2026-12-25, whose table is doc/nf_levers.rst
 with S11, gain, the quad's emitter currents, Q4's V_CE, the supply current, P1dB and the op
 bench's V_CE at every point. The 1 pF record at 19 ohm is from ``signoff sim
-signoff/klomixcore.toml twotone --corner slow_cold --samples 0`` on the same copy of the
-project. The 16 ohm cell's sign-off was ``signoff run signoff/rf_stage.toml`` on its copy.
+signoff/klomixcore.toml twotone --corner slow_cold --samples 0`` on a copy of the project
+made by the sweep's own point builder. The 16 ohm cell's sign-off was ``signoff run signoff/rf_stage.toml`` on its copy.
