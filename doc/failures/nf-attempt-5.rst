@@ -49,3 +49,9 @@ with S11, gain, the quad's emitter currents, Q4's V_CE, the supply current, P1dB
 bench's V_CE at every point. The 1 pF record at 19 ohm is from ``signoff sim
 signoff/klomixcore.toml twotone --corner slow_cold --samples 0`` on a copy of the project
 made by the sweep's own point builder. The 16 ohm cell's sign-off was ``signoff run signoff/rf_stage.toml`` on its copy.
+
+The figures above are from the sweep's run of the same day before every mixer deck shunted
+its nodes (doc/failures, Simulation set-up failures). The table in doc/nf_levers.rst is the
+rerun with the shunts; where both runs gave a figure they agree within 0.08 dB, and the rerun
+still found no operating point in six of its runs at fast_hot or at 125 C, which read failed
+there.

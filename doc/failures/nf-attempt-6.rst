@@ -42,3 +42,9 @@ which these bounds leave out. The lever was not built.
 The run
 -------
 ``make sweep-levers`` (sweeps/nf_levers.py) on 2026-12-25, the K points of doc/nf_levers.rst.
+
+The figures above are from the sweep's run of the same day before every mixer deck shunted
+its nodes (doc/failures, Simulation set-up failures). The table in doc/nf_levers.rst is the
+rerun with the shunts; where both runs gave a figure they agree within 0.08 dB, and the rerun
+still found no operating point in six of its runs at fast_hot or at 125 C, which read failed
+there.

@@ -135,3 +135,11 @@ off current's 0.07 to 2.97 uA, and its noise lies some 80 dB under the source's.
 values tried held only some decks: 1e15 cleared the op bench but not the two-tone start, and
 1e12 the two-tone start but not the model bench's held deck at fast_hot. A unit test
 (tests/test_benches.py) requires the option in every such deck.
+
+The shunt does not clear every case. In the noise-lever sweep's rerun (doc/nf_levers.rst) six
+runs at fast_hot, or of the op bench at 125 C, still found no operating point: the op bench at
+K = 1.2 and R_Z = 18 ohm, and the s11, noise or two-tone runs at fast_hot of R_Z = 16 and
+18 ohm and K = 1.2. The circuit as it stands found its point in every run of the sign-off. The
+cause, the tied dummies or the solver's path, was not traced further, and the sweep's table
+shows those cells as failed.
+
