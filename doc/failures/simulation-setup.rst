@@ -106,14 +106,22 @@ times over at K = 1.4, and the point read 11.59 dB at slow_hot against 10.07 dB 
 passed a 0.16 Hz low-pass (sweeps/nf_levers.py). The feed of a built K lever needs the same
 filter, which is the plan's gate filter below 1 MHz.
 
-Empty cells in a sweep that shared its folders
-----------------------------------------------
-The first full run of the noise-lever sweep ran several ``signoff sim`` calls at once in one
-copy of the project, each with its own ``--out``. Three of its cells (a two-tone record, an
-operating point and a noise run) came back with no figure and no error, and the table left
-them blank as if they had not been run. The cause was not traced. Each run now has its own
-copy of its point, and a run that prints no figure for one of the table's columns fails the
-sweep and reads failed in the table.
+Empty cells in a sweep that took a failed run for a figure
+-----------------------------------------------------------
+The first full run of the noise-lever sweep left three groups of cells blank (a two-tone
+record and a noise run at fast_hot, and the op bench at fast_cold) without an error, because
+it took a printed line without figures for a run with figures. The next run, which reports a
+missing figure, showed the same cells failing for the operating point (Tied dummy HBTs that
+stopped the operating point, below). A run that prints no figure for one of the table's columns
+now fails the sweep and reads failed in the table, and each run has its own copy of its point,
+so that no two signoff runs share a folder.
+
+A planted fault that no longer applied
+--------------------------------------
+The IF filter fault (tests/faults/if_filter_decade.patch) carried the capacitor's old line, so
+after R_L and C_IF were rescaled the first CI run could not apply it and failed the fault
+check. The patch now carries the new line and its measured figure (-3.87 dB at tt against
+9.09 dB unpatched).
 
 An intercept too high to read at the IF pins
 --------------------------------------------

@@ -94,8 +94,9 @@ doc/failures/nf-attempt-1.rst to nf-attempt-6.rst record six attempts, one a fil
 to the 10 dB gain ceiling at fast_cold (255 to 273 ohm, 0.1 dB), and the sweep of the two
 micromixer levers on the drawn core (`make sweep-levers`, doc/nf_levers.rst) found no step
 of R_Z = R_P or of the mirror ratio that keeps the intercept rows and targets for more than
-0.16 dB. doc/failures/noise-figure.rst analyses the floor: at slow_hot the RF stage alone
-would read 9.0 dB behind a noiseless IF stage, and 9 dB needs R_Z = R_P near 11 ohm, where
+0.16 dB. doc/failures/noise-figure.rst analyses the floor: by the noise bench's breakdown at
+slow_hot (the CI run above, core extracted) the RF stage alone would read 9.0 dB behind a
+noiseless IF stage, and 9 dB needs R_Z = R_P near 11 ohm, where
 the intercept is lost. The datasheet (doc/datasheet.rst)
 gives every figure by corner with its source, the schematic and extracted intercepts side by
 side, the model and its parameters, the curves, the layout and the area, doc/sweep_lo.rst
