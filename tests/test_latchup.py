@@ -20,13 +20,19 @@ def n_plus(cell, layout, x, y, width=2.0, height=2.0):
     box(cell, layout, (1, 0), x, y, x + width, y + height)
 
 
-def tie(cell, layout, x, y, contact=True, metal=True):
+def tie(cell, layout, x, y, contact=True, metal=True, ground=True):
     box(cell, layout, (1, 0), x, y, x + 1, y + 1)
     box(cell, layout, (14, 0), x - 0.03, y - 0.03, x + 1.03, y + 1.03)
     if contact:
         box(cell, layout, (6, 0), x + 0.42, y + 0.42, x + 0.58, y + 0.58)
     if metal:
         box(cell, layout, (8, 0), x + 0.14, y + 0.14, x + 0.86, y + 0.86)
+    if ground:
+        ground_text(cell, layout, (8, 25), x + 0.5, y + 0.5)
+
+
+def ground_text(cell, layout, layer, x, y, text="GND"):
+    cell.shapes(layout.layer(*layer)).insert(db.Text(text, db.Trans(round(x * UM), round(y * UM))))
 
 
 def layout_with(*parts):
@@ -40,7 +46,7 @@ def layout_with(*parts):
 
 def far_count(*parts):
     layout, cell = layout_with(*parts)
-    far, _, _ = check(layout, cell)
+    far, _, _, _ = check(layout, cell)
     return far.count()
 
 
@@ -66,7 +72,7 @@ def test_uncontacted_or_unmetalled_tie_is_no_tie():
 def test_n_plus_inside_nwell_is_not_judged():
     layout, cell = layout_with((n_plus, (0, 0)))
     box(cell, layout, (31, 0), -1, -1, 3, 3)
-    far, areas, _ = check(layout, cell)
+    far, areas, _, _ = check(layout, cell)
     assert far.is_empty() and areas == 0
 
 
@@ -83,15 +89,16 @@ def test_hbt_ring_is_no_tie(tmp_path):
     path = tmp_path / "probe.gds"
     library.write_gds(str(path))
     layout, cell = read_top(path)
-    far, areas, ties = check(layout, cell)
+    far, areas, ties, _ = check(layout, cell)
     assert areas == 2 and ties == 0 and far.count() == 2
 
-    # a contacted ptap1 beside the ring mends it
+    # a contacted ptap1 beside the ring, its Metal1 labelled GND, mends it
     top.add(gdstk.Reference(kit.pcell("ptap1", "ptap1_probe", w="1u", l="1u"), (5, 5)))
+    top.add(gdstk.Label("GND", (5.5, 5.5), layer=8, texttype=25))
     library.write_gds(str(path))
     layout, cell = read_top(path)
-    far, _, ties = check(layout, cell)
-    assert ties == 1 and far.is_empty()
+    far, _, ties, floating = check(layout, cell)
+    assert ties == 1 and floating == 0 and far.is_empty()
 
 
 def test_command_exit_status(tmp_path, capsys):
@@ -118,3 +125,70 @@ def test_missing_garbled_or_ambiguous_layout_fails(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "layout" / "latchup.py"), str(tmp_path / "none.gds")],
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 2 and "no such file" in result.stderr
+
+
+def test_tie_on_a_floating_metal1_island_is_no_tie(tmp_path, capsys):
+    layout, cell = layout_with((n_plus, (0, 0)), (tie, (5, 0, True, True, False)))
+    far, _, ties, floating = check(layout, cell)
+    assert far.count() == 1 and ties == 0 and floating == 1
+
+    # a GND text on another net does not join the island
+    box(cell, layout, (8, 0), 10, 0, 12, 2)
+    ground_text(cell, layout, (8, 25), 11, 1)
+    far, _, ties, floating = check(layout, cell)
+    assert far.count() == 1 and ties == 0 and floating == 1
+    layout.write(str(tmp_path / "island.gds"))
+    assert main([str(tmp_path / "island.gds")]) == 1
+    assert "no contacted tie on GND" in capsys.readouterr().out
+
+
+def test_tie_joined_to_gnd_through_vias_counts():
+    # the tie's Metal1 climbs by Via1 and Via2 to a Metal3 strap that carries the GND text
+    layout, cell = layout_with((n_plus, (0, 0)), (tie, (5, 0, True, True, False)))
+    box(cell, layout, (19, 0), 5.4, 0.4, 5.6, 0.6)
+    box(cell, layout, (10, 0), 5.1, 0.1, 8.0, 0.9)
+    box(cell, layout, (29, 0), 7.4, 0.4, 7.6, 0.6)
+    box(cell, layout, (30, 0), 7.0, 0.0, 30.0, 1.0)
+    ground_text(cell, layout, (30, 25), 25, 0.5)
+    far, _, ties, floating = check(layout, cell)
+    assert far.is_empty() and ties == 1 and floating == 0
+
+    # with the Via2 cut missing the strap is another net
+    layout, cell = layout_with((n_plus, (0, 0)), (tie, (5, 0, True, True, False)))
+    box(cell, layout, (19, 0), 5.4, 0.4, 5.6, 0.6)
+    box(cell, layout, (10, 0), 5.1, 0.1, 8.0, 0.9)
+    box(cell, layout, (30, 0), 7.0, 0.0, 30.0, 1.0)
+    ground_text(cell, layout, (30, 25), 25, 0.5)
+    far, _, ties, _ = check(layout, cell)
+    assert far.count() == 1 and ties == 0
+
+
+def test_empty_cell_fails(tmp_path, capsys):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.create_cell("empty")
+    layout.write(str(tmp_path / "empty.gds"))
+    assert main([str(tmp_path / "empty.gds")]) == 1
+    assert "FAIL empty: no N+ Activ outside NWell" in capsys.readouterr().out
+
+    # ties alone, with no N+ area, are nothing to judge either
+    layout, _ = layout_with((tie, (0, 0)))
+    layout.write(str(tmp_path / "ties.gds"))
+    assert main([str(tmp_path / "ties.gds")]) == 1
+
+
+def test_n_plus_on_an_unjudged_datatype_is_refused(tmp_path, capsys):
+    # n+ drawn as Activ filler beside a good tie: the check would not see it as N+
+    layout, cell = layout_with((n_plus, (0, 0)), (tie, (5, 0)))
+    box(cell, layout, (1, 22), 40, 0, 42, 2)
+    with pytest.raises(LayoutError, match="datatype 22"):
+        check(layout, cell)
+    layout.write(str(tmp_path / "filler.gds"))
+    assert main([str(tmp_path / "filler.gds")]) == 2
+    assert "datatype 22" in capsys.readouterr().err
+
+    # the mask datatype outside an HBT is refused too
+    layout, cell = layout_with((n_plus, (0, 0)), (tie, (5, 0)))
+    box(cell, layout, (1, 20), 40, 0, 42, 2)
+    with pytest.raises(LayoutError, match="datatype 20"):
+        check(layout, cell)
