@@ -198,4 +198,10 @@ def draw(kit):
     rect(cell, METAL1, tie_left, ground - TIE, tie_right + TIE, ground)
     label(cell, "GND", METAL1, tie_left + TIE / 2, ground - TIE / 2)
 
+    # grounded metal3 over both tie columns, between the array and the spines
+    for x in (tie_left, tie_right):
+        for y, _ in rows:
+            via_stack(cell, x, y - TIE / 2, x + TIE, y + TIE / 2, METAL1, METAL3)
+        rect(cell, METAL3, x, rows[0][0] - TIE / 2, x + TIE, rows[-1][0] + TIE / 2)
+
     return cell
