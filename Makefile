@@ -32,8 +32,10 @@ wiring: layout
 	$(SIGNOFF) extract signoff/quad.toml quad
 	$(PYTHON) layout/wiring.py build/extracted/rf_stage.spice build/extracted/quad.spice
 
+# every drawn block, and a close-up of rf_stage's left unit group beside the q1 units
 pictures: layout
 	$(PYTHON) layout/render.py $(DRAWN)
+	$(PYTHON) layout/render.py rf_stage --window 13,-14,71,58 --name layout_rf_stage_units
 
 $(MODEL): model/klomixcore.va
 	@mkdir -p $(dir $@)

@@ -10,6 +10,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
+PICTURE_LIMIT = 200 * 1024
+
 # drawn bottom to top; cuts are left out, so the picture stays small
 LAYERS = [
     ("NWell", (31, 0), "#d8c8a8"),
@@ -26,13 +28,13 @@ LAYERS = [
 ]
 
 
-def render(gds, png, title):
+def render(gds, png, title, window=None):
     library = gdstk.read_gds(str(gds))
     tops = library.top_level()
     if len(tops) != 1:
         raise SystemExit(f"render: {gds} needs one top cell, has {len(tops)}")
     top = tops[0]
-    (x0, y0), (x1, y1) = top.bounding_box()
+    (x0, y0), (x1, y1) = top.bounding_box() if window is None else (window[:2], window[2:])
     width = x1 - x0
     height = y1 - y0
     scale = 6.0 / max(width, height)
@@ -62,15 +64,31 @@ def main(argv=None):
     parser.add_argument("blocks", nargs="*", default=["rf_stage", "quad", "bias"])
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--window", help="a close-up: x0,y0,x1,y1 in um, one block only")
+    parser.add_argument("--name", help="the picture's name in place of layout_BLOCK")
     args = parser.parse_args(argv)
+    window = None
+    if args.window:
+        try:
+            window = [float(value) for value in args.window.split(",")]
+        except ValueError:
+            window = []
+        if len(window) != 4 or window[2] <= window[0] or window[3] <= window[1]:
+            parser.error(f"--window {args.window}: needs x0,y0,x1,y1 with x1 > x0 and y1 > y0")
+    if (window or args.name) and len(args.blocks) != 1:
+        parser.error("--window and --name take one block")
     for block in args.blocks:
         gds = Path(args.gds) / f"{block}.gds"
         if not gds.is_file():
             print(f"render: {gds}: no such file (run make layout)", file=sys.stderr)
             return 1
-        png = Path(args.out) / f"layout_{block}.png"
-        render(gds, png, block)
-        print(f"wrote {png} ({png.stat().st_size // 1024} kB)")
+        png = Path(args.out) / f"{args.name or 'layout_' + block}.png"
+        render(gds, png, block if window is None else f"{block}, close-up", window)
+        size = png.stat().st_size
+        if size > PICTURE_LIMIT:
+            print(f"render: {png} is {size // 1024} kB, over {PICTURE_LIMIT // 1024} kB", file=sys.stderr)
+            return 1
+        print(f"wrote {png} ({size // 1024} kB)")
     return 0
 
 
