@@ -2,8 +2,9 @@
 
 Sums the capacitors of each netlist by net pair and prints, for IOP and ION, the share of
 every cell, the estimated route load that spice/klomixcore.spice adds, and the total, held
-against the layout budget. Exits 1 when a budget limit is exceeded, 2 when an input cannot
-be read.
+against the layout budget. Each quad collector's coupling to LOBP and to LOBN is held equal,
+so that the differential LO does not reach it. Exits 1 when a budget limit is exceeded, 2
+when an input cannot be read.
 """
 import argparse
 import re
@@ -16,6 +17,8 @@ TOTAL_LIMIT = 37.0
 TOTAL_TARGET = 14.0
 PAIR_LIMIT = 7.0
 COLLECTOR_LIMIT = 1.0
+# largest difference of a collector's couplings to LOBP and LOBN, over their mean
+LO_BALANCE = 0.02
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)$", re.IGNORECASE)
@@ -144,6 +147,16 @@ def report(netlists, route):
             held &= farads * 1e15 < COLLECTOR_LIMIT
             lines.append(f"quad {collector}-{net} {farads * 1e15:.2f} fF (under {COLLECTOR_LIMIT:g} fF)"
                          + ("" if farads * 1e15 < COLLECTOR_LIMIT else ": OVER THE LIMIT"))
+
+    for collector in ("CP", "CN"):
+        positive, negative = (quad.get(frozenset((collector, net)), 0.0) for net in ("LOBP", "LOBN"))
+        if not (positive > 0 and negative > 0):
+            raise WiringError(f"quad: no coupling of {collector} to LOBP or to LOBN, so the lo balance cannot be judged")
+        imbalance = abs(positive - negative) / ((positive + negative) / 2)
+        held &= imbalance <= LO_BALANCE
+        lines.append(f"quad {collector}-LOBP {positive * 1e15:.4f} fF, {collector}-LOBN {negative * 1e15:.4f} fF, "
+                     f"{100 * imbalance:.2f} % apart (at most {100 * LO_BALANCE:g} %)"
+                     + ("" if imbalance <= LO_BALANCE else ": OVER THE LIMIT"))
     return lines, held
 
 

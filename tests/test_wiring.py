@@ -12,6 +12,10 @@ C4 CP IOP 0.4f
 C5 ION CN 0.6f
 C6 ION GND 4.0f
 C7 LOBP ION 0.2f
+C8 CP LOBP 0.2f
+C9 LOBN CP 0.2f
+C10 CN LOBP 0.19f
+C11 CN LOBN 0.19f
 .ends
 """
 
@@ -92,3 +96,15 @@ def test_no_quad_netlist_is_an_error(tmp_path, capsys):
     # without the quad the collector-emitter budget cannot be judged, so it is not passed
     assert main([str(write(tmp_path, "rf.spice", RF_STAGE)), "--route", str(write(tmp_path, "top.spice", TOP))]) == 2
     assert "no quad netlist" in capsys.readouterr().err
+
+
+def test_lo_imbalance_at_a_collector_fails(tmp_path, capsys):
+    text = QUAD.replace("C11 CN LOBN 0.19f", "C11 CN LOBN 0.18f")
+    assert main([str(write(tmp_path, "quad.spice", text)), "--route", str(write(tmp_path, "top.spice", TOP))]) == 1
+    assert "quad CN-LOBP 0.1900 fF, CN-LOBN 0.1800 fF, 5.41 % apart" in capsys.readouterr().out
+
+
+def test_missing_lo_coupling_is_an_error(tmp_path, capsys):
+    text = QUAD.replace("C9 LOBN CP 0.2f\n", "")
+    assert main([str(write(tmp_path, "quad.spice", text)), "--route", str(write(tmp_path, "top.spice", TOP))]) == 2
+    assert "no coupling of CP to LOBP or to LOBN" in capsys.readouterr().err
