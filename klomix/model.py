@@ -8,8 +8,10 @@ parameter                     simulation
 ============================  ===========================================================
 rin                           held.sp, .ac with the quad held: real input impedance, 900 MHz
 pole, amplifier gain G0       held.sp, same .ac: first-order fit down to 3 dB below 1 MHz's gain
-rl, follower_gain             held.sp, .ac of a current across the quad's collectors, 1 MHz
-gm                            G0 / (rl follower_gain)
+rl                            held.sp, .ac of a current across the quad's collectors, 1 MHz
+follower_gain                 held.sp, same current with the if load taken off, 1 MHz
+rout                          held.sp, load off, half the impedance across IFP-IFN, 1 MHz
+gm                            G0 / (rl G_F), G_F the followers' gain into the if load
 vsw                           held.sp, gain with the lo pins 5 mV apart over the held gain
 noise_density                 held.sp, .noise 95 to 110 MHz, less the source, at the pin
 vocm, idd                     held.sp, operating point
@@ -19,7 +21,9 @@ k3                            compression.sp, amplifier-mode compression at 100 
 ============================  ===========================================================
 
 The conversion gain is never fitted. The model predicts it from these, and the bench
-compares it with the transistors' single-tone conversion gain at -30 dBm (conversion.sp).
+compares it with the transistors' single-tone conversion gain at -30 dBm (conversion.sp),
+on the specified load and on a second one (500 ohm and 2 pF), and compares the model's
+1 dB compression point with the transistors' (benches/p1db.sp, run on the same blocks).
 """
 
 import json
@@ -56,7 +60,8 @@ POLE_FIT_TOLERANCE = 0.03
 LOAD_FREQUENCY = 1e6
 COMPRESSION_STEP_DB = 1.0
 LO_FREQUENCY = 800e6
-STEER_HOLD_V = 0.005
+SECOND_LOAD_OHM = 500.0
+BENCHES = ROOT / "benches"
 MODEL_NAME = "klomixcore_model"
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b.*", re.IGNORECASE | re.MULTILINE)
@@ -98,9 +103,11 @@ def fit_pole(frequency, magnitude, drop_db=POLE_FIT_DROP_DB, tolerance=POLE_FIT_
 def fit_cubic(amplitude_in, amplitude_out, step_db=COMPRESSION_STEP_DB):
     """a1 and a3 of y = a1 x + a3 x^3 from single-tone fundamentals (x in, y out).
 
-    The fundamental of a1 x + a3 x^3 is a1 X + 3/4 a3 X^3. Points are taken in rising order
-    of input, up to and including the first whose gain is step_db below the lowest point's,
-    and never fewer than three.
+    a1 is the lowest level's gain, the small-signal gain. The fundamental of a1 x + a3 x^3 is
+    a1 X + 3/4 a3 X^3, and a3 alone is fitted to the points, taken in rising order of input
+    up to and including the first whose gain is step_db below the lowest point's, and never
+    fewer than three. A joint fit of both lets a1 absorb the bend of the gain below the
+    1 dB point, and k3 is then referred to a gain that the mixer never has.
     """
     pairs = sorted(zip(map(float, amplitude_in), map(float, amplitude_out)))
     if len(pairs) < 3:
@@ -120,11 +127,10 @@ def fit_cubic(amplitude_in, amplitude_out, step_db=COMPRESSION_STEP_DB):
 
     x = np.array([pair[0] for pair in pairs[:count]])
     y = np.array([pair[1] for pair in pairs[:count]])
-    design = np.vstack([x, 0.75 * x ** 3]).T
-    (a1, a3), *_ = np.linalg.lstsq(design, y, rcond=None)
-    if not a1 > 0:
-        raise ExtractionError("cubic fit: no positive linear gain")
-    return float(a1), float(a3), count
+    a1 = y[0] / x[0]
+    cubic = 0.75 * x ** 3
+    a3 = float(np.dot(y - a1 * x, cubic) / np.dot(cubic, cubic))
+    return float(a1), a3, count
 
 
 def switch_width(gain_small, gain_held, base_voltage):
@@ -145,7 +151,10 @@ def input_noise_density(input_noise, kelvin, rin, source_ohm=SOURCE_OHM):
 
 
 def load_referred_cubic(a1, a3, follower_gain):
-    """k3 of the output stage, v_out = follower_gain (v_L + k3 v_L^3), from a1 and a3 at the pin."""
+    """k3 of the output stage, v_out = follower_gain (v_L + k3 v_L^3), from a1 and a3 at the pin.
+
+    follower_gain is the followers' gain into the load on which a1 and a3 were measured.
+    """
     return a3 * follower_gain ** 2 / a1 ** 3
 
 
@@ -162,13 +171,40 @@ def parse_values(text, names, source):
     return values
 
 
-def run_deck(name, folder, lo_pp_v=None):
-    """Copy a deck of benches/model into folder and run it there; its output is returned."""
-    text = (DECKS / name).read_text()
-    if lo_pp_v is not None:
-        text, count = re.subn(r"^\.param lo_pp = \S+$", f".param lo_pp = {lo_pp_v:.6g}", text, flags=re.MULTILINE)
+def set_params(text, name, values):
+    """The deck's '.param NAME = VALUE' lines set to the given values."""
+    for parameter, value in values.items():
+        text, count = re.subn(rf"^\.param {parameter} = \S+$", f".param {parameter} = {value:.6g}", text,
+                              flags=re.MULTILINE)
         if count != 1:
-            raise RuntimeError(f"{name} has no '.param lo_pp' line to set")
+            raise RuntimeError(f"{name} has no '.param {parameter}' line to set")
+    return text
+
+
+def bench_deck(name):
+    """A deck of benches/ with its includes of spice/ replaced by the blocks and the top in the folder."""
+    text = (BENCHES / name).read_text()
+    includes = re.compile(r"^\.include \$ROOT/spice/\S+\.spice\n", re.MULTILINE)
+    if not includes.search(text):
+        raise RuntimeError(f"benches/{name} includes nothing of spice/")
+    text = includes.sub("", text)
+    title, _, body = text.partition("\n")
+    return f"{title}\n.include corner.spice\n.include blocks.spice\n.include klomixcore.spice\n{body}"
+
+
+def run_deck(name, folder, lo_pp_v=None, load_ohm=None, bench=False):
+    """Copy a deck of benches/model (or of benches/, with bench) into folder and run it there.
+
+    lo_pp_v and load_ohm set the deck's '.param lo_pp' and '.param load_ohm' lines. The
+    output is returned.
+    """
+    text = bench_deck(name) if bench else (DECKS / name).read_text()
+    values = {}
+    if lo_pp_v is not None:
+        values["lo_pp"] = lo_pp_v
+    if load_ohm is not None:
+        values["load_ohm"] = load_ohm
+    text = set_params(text, name, values)
     deck = folder / name
     deck.write_text(text)
     completed = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
@@ -192,7 +228,7 @@ def compile_model(folder):
 
 def model_card(parameters):
     names = ("rin", "gm", "k3", "noise_density", "rlo", "clo", "vlocm", "lo_gain", "lo_amplitude", "vsw",
-             "rl", "pole", "follower_gain", "vocm", "idd")
+             "rl", "pole", "follower_gain", "rout", "vocm", "idd")
     missing = [name for name in names if name not in parameters]
     if missing:
         raise ExtractionError(f"model parameters: missing {', '.join(missing)}")
@@ -219,8 +255,16 @@ def read_held(folder, output):
 
     load = read_record(folder / "load_ac.dat", ("zl_mag", "follower"), "frequency")
     rl = float(np.interp(LOAD_FREQUENCY, load.time, load["zl_mag"]))
-    follower_gain = float(np.interp(LOAD_FREQUENCY, load.time, load["follower"]))
+    follower_loaded = float(np.interp(LOAD_FREQUENCY, load.time, load["follower"]))
     gain_held = float(np.interp(LOAD_FREQUENCY, frequency, ac["h_mag"]))
+
+    unloaded = read_record(folder / "follower_open_ac.dat", ("follower_open",), "frequency")
+    follower_open = float(np.interp(LOAD_FREQUENCY, unloaded.time, unloaded["follower_open"]))
+    output = read_record(folder / "output_ac.dat", ("zout_mag",), "frequency")
+    zout = float(np.interp(LOAD_FREQUENCY, output.time, output["zout_mag"]))
+    if not (zout > 0 and follower_open >= follower_loaded > 0):
+        raise ExtractionError(f"held.sp: output impedance {zout:.4g} ohm and followers' gain {follower_open:.4g} "
+                              f"unloaded, {follower_loaded:.4g} loaded, are not a source behind a resistance")
 
     noise = read_record(folder / "held_noise.dat", ("input_noise",), "frequency")
     return {
@@ -228,8 +272,11 @@ def read_held(folder, output):
         "amplifier_gain": gain,
         "pole": pole,
         "rl": rl,
-        "follower_gain": follower_gain,
-        "gm": gain / (rl * follower_gain),
+        "follower_gain": follower_open,
+        "follower_loaded": follower_loaded,
+        "rout": zout / 2,
+        "zout": zout,
+        "gm": gain / (rl * follower_loaded),
         "vsw": switch_width(values["gain_small"], gain_held, values["lob_small_v"]),
         "noise_density": input_noise_density(noise["input_noise"], values["kelvin"], rin),
         "vocm": values["vocm_v"],
@@ -274,14 +321,26 @@ def measure_parameters(folder, header, netlist):
     parameters = read_held(folder, run_deck("held.sp", folder))
     parameters.update(read_lo(folder, run_deck("lo.sp", folder)))
     run_deck("compression.sp", folder)
-    parameters.update(read_compression(folder, parameters["follower_gain"]))
+    parameters.update(read_compression(folder, parameters["follower_loaded"]))
     parameters["corner_header"] = (folder / "corner.spice").read_text()
     return parameters
 
 
-def model_gain(folder, lo_pp_v=None):
-    run_deck("model_conversion.sp", folder, lo_pp_v)
+def model_gain(folder, lo_pp_v=None, load_ohm=None):
+    run_deck("model_conversion.sp", folder, lo_pp_v, load_ohm)
     return single_tone_gain(read_record(folder / "model_conversion.dat"))
+
+
+def transistor_gain(folder, load_ohm=None):
+    run_deck("conversion.sp", folder, load_ohm=load_ohm)
+    return single_tone_gain(read_record(folder / "conversion.dat"))
+
+
+def transistor_p1db(folder):
+    """The transistors' input 1 dB point from the p1db bench's own deck on the same blocks."""
+    run_deck("p1db.sp", folder, bench=True)
+    entries = read_levels(folder / "p1db_levels.txt")
+    return measure_p1db([(level, read_record(path)) for path, level in entries])["ip1db_dbm"]
 
 
 def model_iip3(folder, lo_pp_v=None):
@@ -304,6 +363,8 @@ def model_figures(folder):
     p1db = measure_p1db([(level, read_record(path)) for path, level in entries])
     if p1db["ip1db_dbm"] is not None:
         figures["model_ip1db_dbm"] = p1db["ip1db_dbm"]
+    else:
+        print("klomix.model: the model's record shows no 1 dB point up to +10 dBm", file=sys.stderr)
 
     run_deck("model_held.sp", folder)
     ac = read_record(folder / "model_held_ac.dat", ("h_mag", "zin_real", "zin_imag"), "frequency")
@@ -334,18 +395,31 @@ def _main():
     parameters = measure_parameters(folder, Path(header), Path(netlist))
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
-    # transistors, then the model, on the same tone
-    run_deck("conversion.sp", folder)
-    transistor_gain = single_tone_gain(read_record(folder / "conversion.dat"))
+    # transistors, then the model, on the same tone into each load
+    gain_transistors = transistor_gain(folder)
+    gain_transistors_second = transistor_gain(folder, SECOND_LOAD_OHM)
     prepare_model(parameters, folder)
     gain = model_gain(folder)
+    gain_second = model_gain(folder, load_ohm=SECOND_LOAD_OHM)
     figures, model_noise = model_figures(folder)
 
+    p1db = {}
+    ip1db = transistor_p1db(folder)
+    if ip1db is None:
+        print("klomix.model: the transistors' record shows no 1 dB point, so no p1db comparison", file=sys.stderr)
+    else:
+        p1db["transistor_ip1db_dbm"] = ip1db
+        if "model_ip1db_dbm" in figures:
+            p1db["model_p1db_error_db"] = figures["model_ip1db_dbm"] - ip1db
+
     print_figures({
-        "gain_error_db": abs(gain - transistor_gain),
-        "transistor_gain_db": transistor_gain,
+        "gain_error_db": abs(gain - gain_transistors),
+        "transistor_gain_db": gain_transistors,
         "model_gain_db": gain,
+        "model_gain_500_db": gain_second - gain_transistors_second,
+        "transistor_gain_500_db": gain_transistors_second,
         **figures,
+        **p1db,
         "model_nf_db": noise_figure_db(model_noise, parameters["kelvin"]),
         "amplifier_gain_db": db(parameters["amplifier_gain"]),
         "lob_hold_v": parameters["lob_hold"],
@@ -353,6 +427,8 @@ def _main():
         "gm_ms": 1e3 * parameters["gm"],
         "rl_ohm": parameters["rl"],
         "follower_gain": parameters["follower_gain"],
+        "follower_loaded_gain": parameters["follower_loaded"],
+        "zout_ohm": parameters["zout"],
         "pole_mhz": 1e-6 * parameters["pole"],
         "a1": parameters["a1"],
         "a3_per_v2": parameters["a3"],

@@ -1,6 +1,10 @@
 // klomixcore behavioural model: tee-padded micromixer, quad and IF stage as equations.
-// Every parameter but the enable's and rout is measured on the transistors at the corner in
-// use (klomix/model.py).
+// Every parameter but the enable's is measured on the transistors at the corner in use
+// (klomix/model.py).
+//
+// The cubic k3 is measured with the LO held, so the model's intercept holds at the LO drive
+// of its bench, 0.4 V peak-to-peak a pin. The transistors' IIP3 rises with the LO level
+// (4.4 to 5.7 dB from 0.1 to 0.8 V peak-to-peak, doc/sweep_lo.rst) and the model's does not.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -29,7 +33,8 @@ module klomixcore_va(vcc, gnd, en, rfin, lop, lon, ifp, ifn);
     parameter real follower_gain = 0.9 from (0:inf);
     parameter real k3 = 0.0;
     parameter real vocm = 1.5;
-    parameter real rout = 1.0 from (0:inf);
+    // output resistance of each follower, half the differential
+    parameter real rout = 30.0 from (0:inf);
 
     // supply and enable
     parameter real idd = 5e-3 from [0:inf);

@@ -1,13 +1,15 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from klomix import ExtractionError
-from klomix.model import (fit_cubic, fit_pole, input_noise_density, load_referred_cubic, model_card,
-                          parse_values, read_compression, read_held, read_lo, switch_width)
+from klomix.model import (bench_deck, fit_cubic, fit_pole, input_noise_density, load_referred_cubic, model_card,
+                          parse_values, read_compression, read_held, read_lo, set_params, switch_width)
 from synthetic import ragged_time, tones
 
+ROOT = Path(__file__).resolve().parent.parent
 GAIN = 4.75
 POLE = 267e6
 A1 = 4.5
@@ -71,27 +73,39 @@ def fundamentals(levels_v, a1=A1, a3=A3):
 
 
 def test_cubic_fit():
-    levels = [0.01, 0.05, 0.1, 0.15]
+    levels = [0.001, 0.05, 0.1, 0.15]
     a1, a3, used = fit_cubic(levels, fundamentals(levels))
-    assert a1 == pytest.approx(A1, rel=1e-9)
-    assert a3 == pytest.approx(A3, rel=1e-6)
+    assert a1 == pytest.approx(A1, rel=1e-5)
+    assert a3 == pytest.approx(A3, rel=1e-3)
     assert used == 4
 
 
 def test_cubic_fit_either_order():
-    levels = [0.15, 0.01, 0.1, 0.05]
+    levels = [0.15, 0.001, 0.1, 0.05]
     a1, a3, _ = fit_cubic(levels, fundamentals(levels))
-    assert a1 == pytest.approx(A1, rel=1e-9)
-    assert a3 == pytest.approx(A3, rel=1e-6)
+    assert a1 == pytest.approx(A1, rel=1e-5)
+    assert a3 == pytest.approx(A3, rel=1e-3)
+
+
+def test_cubic_fit_holds_a1_at_the_small_signal_gain():
+    # a gain that swells 0.5 dB before it falls: a joint fit would lift a1 over the lowest
+    # level's gain, the fit keeps a1 there and puts the rest into a3
+    levels = [0.001, 0.05, 0.1, 0.15]
+    outputs = [A1 * 0.001, A1 * 1.06 * 0.05, A1 * 1.02 * 0.1, A1 * 0.88 * 0.15]
+    a1, a3, _ = fit_cubic(levels, outputs)
+    assert a1 == pytest.approx(A1, rel=1e-12)
+    joint, *_ = np.linalg.lstsq(np.vstack([levels, 0.75 * np.array(levels) ** 3]).T, outputs, rcond=None)
+    assert joint[0] > 1.02 * A1
+    assert a3 < 0
 
 
 def test_cubic_fit_stops_at_the_first_compressed_level():
     # 0.2 V is the first level 1 dB down (1.2 dB), 0.4 V is clipped flat and left out
-    levels = [0.01, 0.05, 0.1, 0.15, 0.2, 0.4]
+    levels = [0.001, 0.05, 0.1, 0.15, 0.2, 0.4]
     outputs = fundamentals(levels[:5]) + [0.3]
     a1, a3, used = fit_cubic(levels, outputs)
     assert used == 5
-    assert a3 == pytest.approx(A3, rel=1e-6)
+    assert a3 == pytest.approx(A3, rel=1e-3)
     _, _, used_reversed = fit_cubic(levels[::-1], outputs[::-1])
     assert used_reversed == 5
 
@@ -166,6 +180,10 @@ def held_files(folder):
         "zin_real": np.full(41, 51.0), "zin_imag": np.zeros(41)})
     write_table(folder / "load_ac.dat", "frequency", {
         "frequency": frequency, "zl_mag": np.full(41, 507.0), "follower": np.full(41, 0.97)})
+    write_table(folder / "follower_open_ac.dat", "frequency", {
+        "frequency": frequency, "follower_open": np.full(41, 0.998)})
+    write_table(folder / "output_ac.dat", "frequency", {
+        "frequency": frequency, "zout_mag": np.full(41, 62.0)})
     noise_frequency = np.linspace(95e6, 110e6, 16)
     write_table(folder / "held_noise.dat", "frequency", {
         "frequency": noise_frequency, "input_noise": np.full(16, 1.8e-9)})
@@ -177,6 +195,25 @@ def test_held(tmp_path):
     assert parameters["pole"] == pytest.approx(POLE, rel=1e-6)
     assert parameters["gm"] == pytest.approx(GAIN / (507.0 * 0.97), rel=1e-6)
     assert parameters["rin"] == pytest.approx(51.0)
+    assert parameters["rout"] == pytest.approx(31.0)
+    assert parameters["follower_gain"] == pytest.approx(0.998)
+    assert parameters["follower_loaded"] == pytest.approx(0.97)
+
+
+def test_held_output_that_is_no_source_fails(tmp_path):
+    # an unloaded gain under the loaded one cannot come from a source behind a resistance
+    held_files(tmp_path)
+    write_table(tmp_path / "follower_open_ac.dat", "frequency", {
+        "frequency": np.logspace(7, 9, 41), "follower_open": np.full(41, 0.9)})
+    with pytest.raises(ExtractionError, match="not a source behind a resistance"):
+        read_held(tmp_path, HELD_OUTPUT)
+
+
+def test_held_missing_output_impedance_fails(tmp_path):
+    held_files(tmp_path)
+    (tmp_path / "output_ac.dat").unlink()
+    with pytest.raises(ExtractionError, match="no such file"):
+        read_held(tmp_path, HELD_OUTPUT)
 
 
 def test_held_missing_output_fails(tmp_path):
@@ -238,3 +275,25 @@ def test_compression_missing_record_fails(tmp_path):
 def test_compression_missing_listing_fails(tmp_path):
     with pytest.raises(ExtractionError, match="no such file"):
         read_compression(tmp_path, 0.97)
+
+
+def test_bench_deck_takes_the_blocks_of_the_folder():
+    text = bench_deck("p1db.sp")
+    lines = text.splitlines()
+    assert lines[1:4] == [".include corner.spice", ".include blocks.spice", ".include klomixcore.spice"]
+    assert "$ROOT" not in text
+    assert lines[0] == (ROOT / "benches" / "p1db.sp").read_text().splitlines()[0]
+
+
+def test_set_params():
+    text = "title\n.param lo_pp = 0.4\n.param load_ohm = 2k\nrload ifp ifn {load_ohm}\n"
+    text = set_params(text, "deck.sp", {"load_ohm": 500.0, "lo_pp": 0.2})
+    assert ".param load_ohm = 500\n" in text and ".param lo_pp = 0.2\n" in text
+    with pytest.raises(RuntimeError, match="no '.param vdd'"):
+        set_params(text, "deck.sp", {"vdd": 3.0})
+
+
+def test_conversion_decks_set_their_load():
+    for name in ("conversion.sp", "model_conversion.sp"):
+        text = (ROOT / "benches" / "model" / name).read_text()
+        assert ".param load_ohm = 2k" in text and "rload ifp ifn {load_ohm}" in text

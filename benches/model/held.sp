@@ -15,8 +15,9 @@ vsrc src 0 dc 0 ac 1
 rsrc src drive 50
 cblock drive rfin 10n
 
-* test current across the quad's collectors, off until the load is measured
+* test currents across the quad's collectors and across the if pins, off until used
 itest xdut.cp xdut.cn dc 0 ac 0
+iout ifn ifp dc 0 ac 0
 
 * if load
 rload ifp ifn 2k
@@ -67,6 +68,21 @@ let zl = v(xdut.cp) - v(xdut.cn)
 let zl_mag = mag(zl)
 let follower = mag((v(ifp) - v(ifn))/zl)
 wrdata load_ac.dat zl_mag follower
+
+* followers unloaded, then the differential output impedance by a current into the pins
+alter rload = 1e12
+alter cload = 1e-21
+ac dec 20 1meg 1g
+let follower_open = mag((v(ifp) - v(ifn))/(v(xdut.cp) - v(xdut.cn)))
+wrdata follower_open_ac.dat follower_open
+alter @itest[acmag] = 0
+alter @iout[acmag] = 1
+ac dec 20 1meg 1g
+let zout_mag = mag(v(ifp) - v(ifn))
+wrdata output_ac.dat zout_mag
+alter @iout[acmag] = 0
+alter rload = 2k
+alter cload = 2p
 
 * quad steering: the lo pins 5 mV apart, gain at 1 mhz
 alter @itest[acmag] = 0
