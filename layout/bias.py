@@ -8,12 +8,14 @@ from kit import (
 )
 
 # mirror row of 4u/2u units, a dummy at each end
+# one IBRF unit sits inside the reference, because 13 units round the centre of an even
+# reference cannot share its centroid; the two halves then mirror each other about it
 UNIT_PITCH = 3.1
 ROW_X = 2.4
 ROW_ORDER = (
     "D"
-    + "RRILRILRILRILRILR"  # left half, outward to inward
-    + "CMMC"
+    + "RILRILRILRILRILR"  # left half, outward to inward
+    + "CMRMC"
     + "RLIRLIRLIRLIRLIRS"  # right half, inward to outward
     + "D"
 )
