@@ -376,4 +376,15 @@ def draw(kit):
     rect(cell, METAL2, RESISTOR_X + 0.07, row2 - 0.4, ARRAY_X, row2 + 0.4)
     rect(cell, METAL1, RESISTOR_X + 0.07, heads[7] + 0.3, ring_left, heads[7] + 0.7)
 
+    # tied dummy segments at both ends of the row, the upper one to the substrate rail and
+    # the lower one to the ring's bottom bar, carried out under the whole row
+    upper = snap(heads[0] + RESISTOR_PITCH)
+    lower = snap(heads[7] - RESISTOR_PITCH)
+    for y in (upper, lower):
+        cell.add(gdstk.Reference(resistor, (RESISTOR_X, y), rotation=math.pi / 2))
+    rect(cell, METAL1, far[0], ring_bottom, ring_left, ring_bottom + RING_WIDTH)
+    for ends in (near, far):
+        rect(cell, METAL1, ends[0], upper + 0.02, ends[1], GND_RAIL[0])
+        rect(cell, METAL1, ends[0], ring_bottom, ends[1], lower + 0.98)
+
     return cell

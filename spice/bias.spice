@@ -21,6 +21,9 @@ xr5 tap4 tap5 GND rsil w=1u l=99.3u
 xr6 tap5 tap6 GND rsil w=1u l=99.3u
 xr7 tap6 tap7 GND rsil w=1u l=99.3u
 xr8 tap7 GND GND rsil w=1u l=99.3u
+* tied end dummies, so that xr1 and xr8 etch like the inner segments
+xrdummy1 GND GND GND rsil w=1u l=99.3u
+xrdummy2 GND GND GND rsil w=1u l=99.3u
 
 * cascodes hold the xq2 collectors near one V_BE, so no HBT sees the supply
 xmcascode1 cascode cascode base GND sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
