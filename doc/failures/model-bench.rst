@@ -42,3 +42,27 @@ ngspice's ``ac lin 1`` gives scalars, which cannot be indexed (``h_small[0]`` wa
 and ``.param`` values are not vectors in a control block (``$&tone_hz``). The record reader
 took only transient files with a ``time`` column; it now takes the scale's name, so the
 .ac and .noise tables are read with the same checks.
+
+Output resistance of 1 ohm
+--------------------------
+The model drove IFP and IFN through a fixed 1 ohm, while the followers' own differential
+output impedance is 44 to 86 ohm over the corners. On the specified 2 kohm load this costs
+about 0.25 dB, which the measured follower gain (taken on that load) absorbed, so the model
+bench never saw it. Into 100 ohm differential the transistors gave 5.25 dB and the model
+8.86 dB. The held deck now takes the load off, measures the followers' unloaded gain and the
+impedance across IFP-IFN by a test current, and the model is given both (rout is half the
+differential figure). Into 500 ohm and 2 pF the model then lies 0.17 to 0.22 dB under the
+transistors at every corner (``signoff sim signoff/klomixcore.toml model --samples 0``, all
+five corners, 2026-12-25, rf_stage, quad and bias extracted).
+
+A cubic fitted jointly with the gain
+------------------------------------
+a1 and a3 were fitted together to the held compression record, and a1 came out at 13.88 dB
+where the -30 dBm gain is 13.01 dB, because the record is flat to -6 dBm and then clips: the
+joint fit tilts the line to follow the clip and refers k3 to a gain that the mixer never
+has. a1 is now the lowest level's gain and a3 alone is fitted. That does not make a cubic
+follow a clip. The same runs put the model's P1dB 1.4 to 1.8 dB under the transistors' at
+tt, slow_cold and slow_hot, and 0.35 and 1.35 dB over it at fast_hot and fast_cold. A
+single odd term cannot hold both the flat part and the knee, so the model bench prints the
+difference (model_p1db_error_db) at every corner and the datasheet states it; it is a
+figure, not a row.
