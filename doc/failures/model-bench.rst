@@ -48,8 +48,10 @@ Output resistance of 1 ohm
 The model drove IFP and IFN through a fixed 1 ohm, while the followers' own differential
 output impedance is 44 to 86 ohm over the corners. On the specified 2 kohm load this costs
 about 0.25 dB, which the measured follower gain (taken on that load) absorbed, so the model
-bench never saw it. Into 100 ohm differential the transistors gave 5.25 dB and the model
-8.86 dB. The held deck now takes the load off, measures the followers' unloaded gain and the
+bench never saw it. Into 100 ohm differential and 2 pF the transistors give 5.50 dB and that
+model 8.82 dB at tt; with the measured output resistance the model gives 5.10 dB (the
+conversion decks of benches/model run by hand on the parameters of the tt run below,
+2026-12-25). The held deck now takes the load off, measures the followers' unloaded gain and the
 impedance across IFP-IFN by a test current, and the model is given both (rout is half the
 differential figure). Into 500 ohm and 2 pF the model then lies 0.17 to 0.22 dB under the
 transistors at every corner (``signoff sim signoff/klomixcore.toml model --samples 0``, all
