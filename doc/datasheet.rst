@@ -482,6 +482,8 @@ rows. At slow_cold the benches' 0.4 V leaves 4.3 dB of IIP3 margin over the spec
 and 0.1 V leaves 2.3 dB. The model holds its only cubic term in the IF stage, so its IIP3
 moves by 0.3 dB at most over the sweep. The LO-dependent part of the transistors'
 distortion is not in the model, and the model's IIP3 is off by up to 2.9 dB (tt, 0.8 V).
+The model's intercept therefore holds at 0.4 V peak-to-peak a pin only, the LO drive at
+which its parameters are measured.
 
 Model
 -----
@@ -501,7 +503,7 @@ LO buffer                    v_LO = lo_amplitude tanh(lo_gain V(LOP, LON) / lo_a
 quad                         i_IF = i_RF tanh(v_LO / vsw)
 IF load                      v_L = i_IF rl / (1 + s rl C_L), C_L = 1 / (2 pi rl pole)
 IF stage                     v_IF = follower_gain (v_L + k3 v_L^3), v_L held at its turning point
-outputs                      IFP, IFN = vocm +- v_IF / 2 through 1 ohm
+outputs                      IFP, IFN = vocm +- v_IF / 2, each through rout
 supply                       I(VCC) = idd
 enable                       i_RF, the outputs and I(VCC) are scaled by
                              (1 + tanh((V(EN) - 0.6 V) / 50 mV)) / 2
@@ -509,8 +511,8 @@ enable                       i_RF, the outputs and I(VCC) are scaled by
 
 Every parameter is measured on the transistors at the corner in use, by the decks of
 benches/model/, before the model is run. None is taken from the conversion gain that the
-model is compared with. The EN threshold and width and the 1 ohm output resistance are fixed
-values of the model and are not measured.
+model is compared with. The EN threshold and width are fixed values of the model and are not
+measured.
 
 ============================ =====================================================================
 parameter                    simulation
@@ -519,9 +521,11 @@ rin                          .ac with the quad held (0.4 V DC across LOP, LON): 
                              the input impedance at 900 MHz
 pole, amplifier gain G0      the same .ac: first-order fit to v(IFP, IFN) / v(RFIN) down to
                              3 dB below its 1 MHz value
-rl, follower_gain            .ac of a current across the quad's collectors, 1 MHz: the load
-                             impedance and the followers' gain
-gm                           G0 / (rl follower_gain)
+rl, G_F                      .ac of a current across the quad's collectors, 1 MHz: the load
+                             impedance and the followers' gain G_F into the IF load
+follower_gain, rout          the same with the IF load taken off: the followers' unloaded gain,
+                             and half the impedance across IFP-IFN from a test current there
+gm                           G0 / (rl G_F)
 vsw                          .ac at 1 MHz with the LO pins 5 mV apart: the gain over the held
                              gain is tanh(v_LOB / vsw), v_LOB from the operating point
 noise_density                .noise with the quad held, 95 to 110 MHz: mean input-referred
@@ -532,8 +536,9 @@ vlocm, lo_gain, rlo, clo     LO alone: operating point, and .ac at 800 MHz from 
 lo_amplitude                 LO alone, 0.4 V peak-to-peak a pin: half the peak-to-peak base
                              voltage of the quad over two periods (transient)
 k3                           amplifier-mode single tone at 100 MHz, -30 to +3 dBm with the quad
-                             held: a1 and a3 fitted to the fundamentals up to the first level
-                             1 dB compressed, then k3 = a3 follower_gain^2 / a1^3
+                             held: a1 is the -30 dBm gain, a3 is fitted alone to the
+                             fundamentals up to the first level 1 dB compressed, then
+                             k3 = a3 G_F^2 / a1^3
 ============================ =====================================================================
 
 Parameters by corner, from the model bench of the same sign-off run (core extracted).
@@ -645,9 +650,9 @@ to 3.0 times vsw, where tanh(lo_amplitude / vsw) is within 1.3 % of 1 at every c
 pole, measured with the 2 kohm and 2 pF load in place, is lowest where rl is highest, at
 112 MHz at slow_hot, close to the 100 MHz IF.
 
-The model leaves out what its bench does not measure: the IF stage's output impedance (the
-measured gain includes the 2 kohm and 2 pF load), LO feedthrough and the LO's own
-harmonics at the output, the RF stage's own distortion, and any dependence on VCC or
+The model leaves out what its bench does not measure: the output impedance's frequency
+dependence (rout is the 1 MHz value), LO feedthrough and the LO's own harmonics at the
+output, the dependence of its intercept on the LO level, the RF stage's own distortion, and any dependence on VCC or
 temperature other than through the corner's parameters.
 
 Design figures
