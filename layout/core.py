@@ -1,4 +1,4 @@
-"""Draws the mixer core: build/gds/rf_stage.gds, quad.gds and bias.gds (make layout)."""
+"""Draws the drawn blocks: build/gds/rf_stage.gds, quad.gds, bias.gds and if_out.gds (make layout)."""
 import argparse
 import importlib
 import sys
@@ -8,7 +8,7 @@ import gdstk
 
 from kit import Kit, KitError
 
-BLOCKS = ("rf_stage", "quad", "bias")
+BLOCKS = ("rf_stage", "quad", "bias", "if_out")
 
 
 def draw(name, folder):

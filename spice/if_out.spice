@@ -27,6 +27,10 @@ xqfnb VCC CN IFN GND npn13G2 Nx=1
 xqfnc VCC CN IFN GND npn13G2 Nx=1
 xqfnd VCC CN IFN GND npn13G2 Nx=1
 
+* tied dummies at the follower row's ends
+xqfd1 GND GND GND GND npn13G2 Nx=1
+xqfd2 GND GND GND GND npn13G2 Nx=1
+
 * sink reference, one 50 uA unit
 xmref IBIF IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 
@@ -92,5 +96,9 @@ xmsn25 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.
 xmsn26 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 xmsn27 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 xmsn28 IFN IBIF GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+
+* tied dummies at the sink row's ends
+xmsd1 GND GND GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xmsd2 GND GND GND GND sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 
 .ends if_out
