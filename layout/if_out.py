@@ -26,10 +26,11 @@ from kit import (
     via_stack,
 )
 
-# The block is mirrored about x = 0, the axis between CP and CN. The quad's collectors arrive
-# at the bottom edge, the IF outputs leave at the top. Bottom to top: r_l pair with r_cm and
-# the top line, the capacitor band, the follower row with its base and IF tracks, the sink row.
 THICK_OXIDE = (44, 0)
+
+# The block is mirrored about x = 0, the axis between CP and CN. The quad's collectors arrive
+# at the bottom edge and the IF outputs leave at the top. Bottom to top: the r_l pair over
+# r_cm, the capacitors, the follower row between its base and IF tracks, the sink row.
 
 # follower and sink rows: P, N, R (reference), D (tied dummy); every row reads the same
 # both ways, so both sides share one centroid
