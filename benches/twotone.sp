@@ -23,9 +23,24 @@ vtone2 tone2 tone1 sin(0 {tone_amplitude} 905meg)
 rsrc tone2 drive 50
 cblock drive rfin 100p
 
-* if load, 2 pF unless a row sets another
-rload ifp ifn 2k
-cload ifp ifn {cload}
+* if load, 2 pF unless a row sets another, behind 0 V sources that read its current
+vloadp ifp loadp dc 0
+vloadn ifn loadn dc 0
+rload loadp loadn 2k
+cload loadp loadn {cload}
+
+* each side's sink current from one replica unit at the sinks' gate and the pin's voltage.
+* The followers share every terminal, so the drawn if_out's units have no names to probe;
+* their emitter current is the load's current plus the sinks'.
+.param sink_units=28
+.csparam sink_units={sink_units}
+egate sink_gate 0 xdut.ibif 0 1
+edrainp sink_drainp 0 ifp 0 1
+edrainn sink_drainn 0 ifn 0 1
+vsinkp sink_drainp sink_replicap dc 0
+vsinkn sink_drainn sink_replican dc 0
+xsinkp sink_replicap sink_gate 0 0 sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xsinkn sink_replican sink_gate 0 0 sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 
 * rshunt: the drawn rf_stage's tied dummy HBTs, every terminal on GND, left the operating
 * point singular at fast_hot and 125 C
@@ -39,8 +54,7 @@ option numdgt=12
 save v(ifp) v(ifn) v(rfin) v(tone2) i(vcc) v(vcc)
 + v(xdut.iop) v(xdut.ion) v(xdut.iopq) v(xdut.ionq) v(xdut.cp) v(xdut.cn) v(xdut.ibrf) @r.xdut.rwiop[i] @r.xdut.rwion[i]
 + v(xdut.xrf.n) v(xdut.xrf.e1a) v(xdut.xrf.e2a) v(xdut.xrf.c3) v(xdut.xrf.e3a) v(xdut.xrf.ez1) v(xdut.xrf.b) v(xdut.xrf.ez2)
-+ @q.xdut.xif.xqfpa.qnpn13g2[ic] @q.xdut.xif.xqfpb.qnpn13g2[ic] @q.xdut.xif.xqfpc.qnpn13g2[ic] @q.xdut.xif.xqfpd.qnpn13g2[ic]
-+ @q.xdut.xif.xqfna.qnpn13g2[ic] @q.xdut.xif.xqfnb.qnpn13g2[ic] @q.xdut.xif.xqfnc.qnpn13g2[ic] @q.xdut.xif.xqfnd.qnpn13g2[ic]
++ i(vloadp) i(vloadn) i(vsinkp) i(vsinkn)
 
 * 30 ns to settle, then one 200 ns period and a little more
 tran 2p 231n 30n 5p
@@ -101,9 +115,9 @@ let quad_ion_min_ma = 1e3*vecmin(@r.xdut.rwion[i])
 echo "quad_iop_min_ma = $&quad_iop_min_ma"
 echo "quad_ion_min_ma = $&quad_ion_min_ma"
 
-* lowest follower current over the record
-let follower_p = @q.xdut.xif.xqfpa.qnpn13g2[ic] + @q.xdut.xif.xqfpb.qnpn13g2[ic] + @q.xdut.xif.xqfpc.qnpn13g2[ic] + @q.xdut.xif.xqfpd.qnpn13g2[ic]
-let follower_n = @q.xdut.xif.xqfna.qnpn13g2[ic] + @q.xdut.xif.xqfnb.qnpn13g2[ic] + @q.xdut.xif.xqfnc.qnpn13g2[ic] + @q.xdut.xif.xqfnd.qnpn13g2[ic]
+* lowest follower emitter current over the record
+let follower_p = i(vloadp) + sink_units*i(vsinkp)
+let follower_n = i(vloadn) + sink_units*i(vsinkn)
 let follower_min = (follower_p + follower_n - abs(follower_p - follower_n))/2
 let follower_min_ma = 1e3*vecmin(follower_min)
 let follower_mean_ma = 1e3*mean(follower_p)

@@ -169,3 +169,15 @@ def test_mixer_decks_are_found():
 def test_mixer_deck_shunts_every_node(deck):
     options = re.findall(r"^\.options\s(.*)$", (ROOT / deck).read_text(), re.IGNORECASE | re.MULTILINE)
     assert any(re.search(r"\brshunt=1e10\b", line) for line in options), f"{deck} sets no rshunt=1e10"
+
+
+def test_twotone_sink_replica_follows_the_if_out_sinks():
+    deck = (ROOT / "benches" / "twotone.sp").read_text()
+    schematic = (ROOT / "spice" / "if_out.spice").read_text()
+    for side in ("p", "n"):
+        sinks = re.findall(rf"^xms{side}\d+ IF{side.upper()} IBIF GND GND (.*)$", schematic, re.MULTILINE)
+        assert sinks and len(set(sinks)) == 1
+        assert f".param sink_units={len(sinks)}" in deck
+        replica = re.search(rf"^xsink{side} sink_replica{side} sink_gate 0 0 (.*)$", deck, re.MULTILINE)
+        assert replica and replica[1] == sinks[0]
+    assert "@q.xdut.xif" not in deck

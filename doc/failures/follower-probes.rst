@@ -18,12 +18,17 @@ extracted units keep Magic's numbers (X65 to X72). The Q1 units of the RF stage 
 names only because each has its own emitter net, and no wiring can tell the followers apart
 without a change to the circuit.
 
-State
------
-The mixer's configuration still simulates if_out from its schematic, where the probes work,
-so nothing fails today. Before if_out's layout goes into that configuration, the two-tone
-bench must take the follower current without instance names, or the follower figures
-(``follower_min_ma``, ``follower_mean_ma``) must move to a bench that runs on the schematic.
+Fix
+---
+The two-tone bench no longer names a follower. Each side's follower emitter current is the
+load's current, read through a 0 V source in series with the bench's load, plus the sinks'
+current, which a replica sink unit in the bench gives when its gate follows IBIF and its drain
+the pin (28 times the replica's current). On the schematic, where the old probes still
+worked, the two ways agree: at tt the lowest follower current reads 1.091 mA at 2 pF
+(1.09 mA by the probes), 1.250 mA at 1 pF and 0.909 mA at 4 pF, and the mean 1.484 mA
+(``signoff sim signoff/klomixcore.toml twotone --corner tt --samples 0``, 2026-12-25,
+rf_stage, quad and bias extracted). Under mismatch the replica takes its own draw, so the
+figure then carries the sinks' mismatch, about a percent of the sink current.
 
 With the follower lines left out of a copy of the deck, the trial ran. The table sets its
 figures at tt beside the mixer's own configuration, where if_out is simulated from its
