@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/klomixcore.toml
 BENCHES := s11 twotone p1db noise op startup stability model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := rf_stage quad bias if_out
+DRAWN := rf_stage quad bias if_out lo_buffer
 CROSSINGS := slow_cold_3v6,fast_hot_2v7,rc_wcs_fast_hot,rc_wcs_fast_cold,rc_bcs_slow_hot,rc_bcs_slow_cold
 
 MODEL := build/model/klomixcore.osdi
@@ -47,7 +47,7 @@ model: setup layout $(MODEL)
 
 # device footprints of every block, for the datasheet's area table
 area:
-	$(PYTHON) layout/estimate.py $(DRAWN) lo_buffer
+	$(PYTHON) layout/estimate.py $(DRAWN)
 
 typical: setup layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(words $(BENCHES))

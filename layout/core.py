@@ -1,4 +1,4 @@
-"""Draws the drawn blocks: build/gds/rf_stage.gds, quad.gds, bias.gds and if_out.gds (make layout)."""
+"""Draws the mixer's blocks: build/gds/rf_stage.gds, quad.gds, bias.gds, if_out.gds and lo_buffer.gds (make layout)."""
 import argparse
 import importlib
 import sys
@@ -8,7 +8,7 @@ import gdstk
 
 from kit import Kit, KitError
 
-BLOCKS = ("rf_stage", "quad", "bias", "if_out")
+BLOCKS = ("rf_stage", "quad", "bias", "if_out", "lo_buffer")
 
 
 def draw(name, folder):

@@ -61,7 +61,7 @@ def render(gds, png, title, window=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("blocks", nargs="*", default=["rf_stage", "quad", "bias", "if_out"])
+    parser.add_argument("blocks", nargs="*", default=["rf_stage", "quad", "bias", "if_out", "lo_buffer"])
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--window", help="a close-up: x0,y0,x1,y1 in um, one block only")
