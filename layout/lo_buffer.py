@@ -26,9 +26,8 @@ from kit import (
 SCHEMATIC = Path(__file__).resolve().parent.parent / "spice" / "lo_buffer.spice"
 SEGMENT = re.compile(r"^(xr[a-z]+?)(\d+) \S+ \S+ GND rsil w=0\.5u l=([0-9.]+)u$", re.MULTILINE)
 
-# The floor plan, bottom up: the mirror row on its ground rail, its tracks, the HBT row, the
-# bus, and the resistor banks with the two capacitors. LOP and LON enter on the left edge,
-# LOBP and LOBN leave on the right edge, which faces the quad's LO spines.
+# bottom up: mirror row, its tracks, HBT row, bus, resistor banks and capacitors. LOBP and
+# LOBN leave on the right edge, which faces the quad's LO spines, and LOP and LON enter left.
 
 # mirror row: 4u/1u units, the shift sinks and the reference in common centroid between the
 # two halves of the tail
@@ -63,7 +62,10 @@ ROW_TRACKS = {
 SWITCH_X = 31.0
 SWITCH_Y = -6.0
 
-# HBT row: the pair between tied dummies, then the diode stack
+# HBT row: the pair between tied dummies, then the diode stack. Nx=1 is the smallest unit, so
+# the pair cannot be split into a common-centroid quad without doubling each side, which would
+# halve its current density and slow the LO edges. Each side is one unit instead, mirrored about
+# the row's centre with a tied dummy outside it, so both see the same surroundings.
 HBT_Y = 16.5
 HBT_PITCH = 6.7
 HBT_UNITS = (
@@ -88,17 +90,18 @@ COLLECTOR_JOG = 0.775
 JOG_PAD = 2.3
 
 # bus between the HBT row and the banks, on Metal3
+# STACK sits 1.5 um below LOBP, because beside LOBN it loaded LOBN with 1.3 fF more than LOBP
 BUS = {
-    "LOBP": (21.0, 21.5),
-    "LOBN": (22.0, 22.5),
-    "STACK": (23.0, 23.4),
-    "BASEN": (23.9, 24.3),
-    "BASEP": (24.8, 25.2),
-    "CMNODE": (25.7, 26.1),
-    "LON": (26.6, 27.0),
-    "LOP": (27.5, 27.9),
-    "VSELF": (28.4, 28.8),
-    "VCC": (29.3, 30.1),
+    "STACK": (21.0, 21.4),
+    "LOBP": (22.9, 23.4),
+    "LOBN": (23.9, 24.4),
+    "BASEN": (24.9, 25.3),
+    "BASEP": (25.8, 26.2),
+    "CMNODE": (26.7, 27.1),
+    "LON": (27.6, 28.0),
+    "LOP": (28.5, 28.9),
+    "VSELF": (29.4, 29.8),
+    "VCC": (30.3, 31.1),
 }
 LEFT_EDGE = -40.0
 RIGHT_EDGE = 40.6
@@ -116,7 +119,7 @@ BANKS = (
     (-1.2, "ABABABABBABABABA", {"A": ("xrinp", "LOP", "VSELF"), "B": ("xrinn", "LON", "VSELF")}),
     (12.8, "A" * 16, {"A": ("xrself", "VCC", "VSELF")}),
     (26.8, "ABBA", {"A": ("xrtopp", "VCC", "LOBP"), "B": ("xrtopn", "VCC", "LOBN")}),
-    (31.2, "ABBA", {"A": ("xrbotp", "LOBP", "CMNODE"), "B": ("xrbotn", "LOBN", "CMNODE")}),
+    (31.2, "BAAB", {"A": ("xrbotp", "LOBP", "CMNODE"), "B": ("xrbotn", "LOBN", "CMNODE")}),
     (35.6, "AA", {"A": ("xrcm", "CMNODE", "STACK")}),
 )
 
