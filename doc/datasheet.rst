@@ -11,10 +11,10 @@ quad from 173 ohm with a PTAT swing of about +-90 mV a side at 27 C. With EN low
 is off, the LO buffer's divider through a switch under its diode stack.
 
 Each figure below names its source. Transistor figures come from the whole mixer in
-ngspice 45 with the kit's models, with the core (rf_stage, quad and bias) simulated from its
-extracted layout (wiring capacitance, no wire resistance) and if_out and lo_buffer from
-their schematics with estimated wire loads. signoff's own tables call such a mixed netlist
-"schematic". Model figures come from the Verilog-A model (model/klomixcore.va) with the
+ngspice 45 with the kit's models, with all five blocks simulated from their extracted
+layouts (wiring capacitance, no wire resistance) and the routes between them as estimated
+wire loads, since the top cell is not drawn yet. Curves and sweeps that predate the drawn
+if_out and lo_buffer say so. Model figures come from the Verilog-A model (model/klomixcore.va) with the
 parameters that the model bench measured on those transistors at the same corner.
 
 Ports
@@ -76,8 +76,8 @@ another load. EN at 1.2 V. Amplifier mode holds the quad with 0.4 V DC across LO
 Figures by corner
 -----------------
 
-Transistors, core extracted: ``signoff run signoff/klomixcore.toml`` (the clean-clone CI run of
-2026-12-25), each row
+Transistors, every block extracted: ``signoff run signoff/klomixcore.toml`` (the clean-clone CI
+run of 2026-12-25), each row
 from the bench named in the architecture's bench table. IIP3 is read at the IF pins unless the
 row names the quad collectors (CP-CN). The LO feedthrough is a figure of the twotone bench,
 not a row of the specification.
@@ -108,46 +108,46 @@ not a row of the specification.
      - 57.1
    * - conversion gain, two tones (dB)
      - 3 to 10
-     - 9.09
-     - 8.99
-     - 7.37
+     - 9.08
+     - 8.98
+     - 7.35
      - 9.86
-     - 9.15
+     - 9.13
    * - IIP3 (dBm)
      - +5 or more
-     - +11.2
-     - +9.0
-     - +13.9
+     - +11.3
+     - +9.1
+     - +15.3
      - +10.3
-     - +12.1
+     - +12.3
    * - IIP3, 1 pF load (dBm)
      - +5 or more (own row)
-     - +13.8
-     - +10.2
-     - +15.8
-     - +13.2
-     - +15.8
+     - +14.2
+     - +10.3
+     - +15.4
+     - +13.4
+     - +16.2
    * - IIP3, 4 pF load (dBm)
      - +5 or more (own row)
-     - +6.9
-     - +5.9
-     - +8.0
+     - +7.0
+     - +6.0
+     - +8.3
      - +5.8
      - +7.9
    * - IIP3 at the quad collectors, CP-CN (dBm)
      - +10 or more (target)
-     - +16.6
+     - +16.3
      - +11.3
-     - +13.3
-     - +15.8
-     - +19.5
+     - +12.7
+     - +16.3
+     - +19.4
    * - input P1dB (dBm)
      - -6 or more
-     - +0.3
+     - +0.4
      - -0.5
-     - +0.6
-     - +1.2
-     - +1.7
+     - +0.7
+     - +1.3
+     - +1.8
    * - amplifier-mode NF, estimate (dB)
      - 9 or less
      - 9.17
@@ -159,14 +159,14 @@ not a row of the specification.
      - 6 or less at tt
      - 5.57
      - 4.67
-     - 4.85
+     - 4.84
      - 6.76
      - 6.95
    * - start-up settling (us)
      - 5 or less
      - 1.09
      - 1.43
-     - 1.30
+     - 1.29
      - 0.87
      - 0.80
    * - IF output impedance peaking (dB)
@@ -176,52 +176,80 @@ not a row of the specification.
      - 0
      - 0
      - 0
+   * - IF output impedance at 100 MHz, differential, with the load (ohm)
+     -
+     - 53.9
+     - 55.5
+     - 75.9
+     - 38.1
+     - 54.2
+   * - IF common-mode impedance peaking, 1 pF a pin (dB)
+     -
+     - 0.00
+     - 0
+     - 0
+     - 0.02
+     - 0.01
+   * - IF common-mode impedance at 100 MHz (ohm)
+     -
+     - 27.6
+     - 28.4
+     - 40.5
+     - 19.3
+     - 27.8
    * - highest static HBT V_CE at 3.6 V, 125 C (V)
      - 1.5 or less
      - 1.364
-     - 1.373
-     - 1.373
-     - 1.358
-     - 1.358
+     - 1.372
+     - 1.372
+     - 1.359
+     - 1.359
    * - highest V_BC of Q1 and Q4, two tones (V)
      - 0.45 or less (own row)
-     - +0.03
-     - +0.35
-     - +0.23
+     - +0.02
+     - +0.34
+     - +0.22
      - -0.42
      - -0.50
    * - supply current, EN low (uA)
      - 10 or less (own row)
-     - 1.42
-     - 0.18
-     - 2.01
-     - 1.85
-     - 3.06
+     - 0.40
+     - 0.17
+     - 0.88
+     - 0.53
+     - 2.68
    * - LO feedthrough at 800 MHz, v(IFP,IFN) (dBV)
      -
-     - -79.4
-     - -82.0
-     - -72.9
-     - -88.3
-     - -77.6
+     - -79.5
+     - -81.9
+     - -73.0
+     - -88.2
+     - -77.8
 
 The V_CE row is run at 3.6 V and 125 C on each process corner, so slow_cold and slow_hot
-share one result, as do fast_cold and fast_hot. Conversion gain spreads 2.49 dB over the
+share one result, as do fast_cold and fast_hot. Conversion gain spreads 2.51 dB over the
 corners, within the project's goal of 3 dB. Under ten fixed mismatch seeds at tt the gain lies
-between 8.69 and 9.22 dB and IIP3 between +10.5 and +13.0 dBm. IIP3 at CP-CN lies between
-+14.2 and +18.6 dBm at nine seeds; at the eighth the core's IM3 lines stood only 5.9 dB over
+between 8.79 and 9.36 dB and IIP3 between +10.1 and +12.6 dBm. IIP3 at CP-CN lies between
++12.4 and +17.9 dBm at nine seeds; at the third the core's IM3 lines stood only 5.7 dB over
 the record's floor, under the 10 dB that the measure needs, so no core figure was printed for
-it (its IF figures, 9.03 dB and +11.6 dBm, were printed; doc/failures, Simulation set-up
+it (its IF figures, 8.98 dB and +12.4 dBm, were printed; doc/failures, Simulation set-up
 failures, A mismatch seed too linear to read at the quad collectors). The off current is the
 mean over the 0.5 us before EN rises.
 
-The stretch row of +9 dBm IIP3 at the IF pins is met at every corner, lowest +9.03 dBm at
-slow_cold (+9.27 dBm before R_L rose from 255 to 273 ohm); the followers were raised from 1.25 to 1.4 mA for it, since with the redrawn core
-their own IM3 sets the IF pins' intercept (+8.84 dBm at slow_cold at 1.25 mA, core extracted, ``signoff sim
+The stretch row of +9 dBm IIP3 at the IF pins is met at every corner, lowest +9.14 dBm at
+slow_cold. The followers run at 1.4 mA for it, since their own IM3 sets the IF pins'
+intercept there (+8.84 dBm at slow_cold at 1.25 mA, core extracted, ``signoff sim
 signoff/klomixcore.toml twotone --corner tt,slow_hot,slow_cold,fast_hot,fast_cold --samples
 0``, 2026-12-25). The target of +10 dBm at CP-CN (stretch row iip3_core) is met at every
 corner. The 1 pF and 4 pF rows are there because the followers' own IM3 adds to the core's or
-cancels part of it depending on the load (Linearity of the core).
+cancels part of it depending on the load (Linearity of the core). The followers' lowest
+emitter current over the 2 pF record is 0.87 mA (slow_cold) to 1.41 mA (fast_hot), and
+0.70 mA at slow_cold with 4 pF (follower_min_ma of the twotone bench, from the load's current
+and a replica of the sinks, since the drawn followers of a side cannot be told apart).
+
+The stability bench also drives the IF pins in common mode, 1 pF from each to ground and
+equal test currents into both, in a second AC run after the locked differential one; its
+peaking is a figure, not a row.
 
 Negative V_BC figures mean that Q1 and Q4 stay reverse biased over the whole two-tone record.
 The row's 0.45 V limit is the V_BC at which the held RF stage's IM3 has risen 1 dB (Linearity
@@ -232,8 +260,10 @@ S11 was also computed with 200 fF across RFIN, standing for a pad and its ESD pr
 the five corners. The pad costs 0.2 dB at slow_hot, the worst corner, and 7.5 dB of the deep
 match at tt, so the row keeps 3.2 dB of margin with the pad.
 
-The LO feedthrough at the IF pins lies between -72.9 dBV (slow_hot) and -88.3 dBV (fast_cold)
-with nominal devices. Under the ten mismatch seeds at tt it rises to -48.8 to -69.4 dBV: the devices' mismatch, not the layout, sets it.
+The LO feedthrough at the IF pins lies between -73.0 dBV (slow_hot) and -88.2 dBV (fast_cold)
+with nominal devices. Under the ten mismatch seeds at tt it rises to -49.3 to -69.2 dBV: the
+devices' mismatch, not the layout, sets it. In the quad's layout each collector couples
+within 0.1 % equally to LOBP and LOBN (``make wiring``).
 
 The noise figure is an estimate from ``.noise`` with the quad held, because ngspice has no
 periodic noise analysis and its devices are silent in a transient. It misses the
@@ -250,32 +280,38 @@ Schematic against drawn core
 ----------------------------
 
 IIP3 in dBm with 2 pF on the IF pins. The schematic column is ``signoff sim
-signoff/klomixcore.toml twotone --schematic --corner tt,slow_hot,slow_cold,fast_hot,fast_cold
---samples 0`` (2026-12-25, every block from its schematic with the route estimates); the
-extracted column is the sign-off run above (rf_stage, quad and bias extracted).
+signoff/klomixcore.toml twotone --schematic --corner tt,slow_hot`` and ``--corner
+slow_cold,fast_hot,fast_cold`` with ``--samples 0`` (2026-12-25, every block from its
+schematic with the route estimates of spice/klomixcore.spice); the extracted column is the
+sign-off run above (every block extracted, the same route estimates).
 
 ========== =========== =========== ===== =========== ===========
 corner     CP-CN, sch. CP-CN, ext. loss  IF, sch.    IF, ext.
 ========== =========== =========== ===== =========== ===========
-tt         +17.57      +16.62      0.95  +10.97      +11.21
-slow_hot   +15.95      +13.34      2.61  +12.78      +13.92
-slow_cold  +11.67      +11.31      0.36  +8.96       +9.03
-fast_hot   +18.59      +19.53      -0.94 +11.89      +12.10
-fast_cold  +16.08      +15.84      0.24  +10.04      +10.27
+tt         +16.92      +16.27      0.65  +11.06      +11.34
+slow_hot   +15.01      +12.73      2.29  +13.49      +15.33
+slow_cold  +11.55      +11.29      0.25  +8.90       +9.14
+fast_hot   (none)      +19.42            +11.82      +12.25
+fast_cold  +16.49      +16.32      0.16  +10.49      +10.26
 ========== =========== =========== ===== =========== ===========
 
-The drawn core costs under 1 dB of the collectors' intercept at four corners and 2.61 dB at
-slow_hot, where the RF stage's current is lowest. That is over the 1 dB that the layout aimed
-at; the npn13G2 cells' own metal on the emitter nodes accounts for 1.57 dB of it (Linearity of
-the core, The emitter nodes' wiring), and it stands among the open items. At the IF pins the
-drawn core reads as high as the schematic or higher at every corner.
+At fast_hot the schematic's IM3 at the collectors stood 9.9 dB over the record's floor, under
+the 10 dB that the measure needs, so no core figure was printed there. The drawn blocks cost
+under 1 dB of the collectors' intercept at tt, slow_cold and fast_cold and 2.29 dB at
+slow_hot, where the RF stage's current is lowest. That is over the 1 dB that the layout
+aimed at; the npn13G2 cells' own metal on the emitter nodes accounts for 1.57 dB of it
+(Linearity of the core, The emitter nodes' wiring), and it stands among the open items. The
+LO route's estimated load moves the slow_hot figure by about 1 dB (doc/failures, Core
+intercept with every block extracted). At the IF pins the drawn mixer reads higher than the
+schematic at every corner but fast_cold, where it lies 0.23 dB under it; at slow_cold the
+schematic itself misses the +9 dBm stretch by 0.10 dB.
 
 Blocks alone
 ------------
 
-Each drawn block is also signed off on its own (``signoff run signoff/BLOCK.toml``,
-2026-12-25). The block is simulated from its extracted layout and the rest of the mixer from
-schematics, at the three corners of that block's configuration. All three runs pass, DRC and
+Each drawn block is also signed off on its own (``signoff run signoff/BLOCK.toml``, the same
+CI run). The block is simulated from its extracted layout and the rest of the mixer from
+schematics, at the three corners of that block's configuration. All five runs pass, DRC and
 LVS included.
 
 .. list-table::
@@ -297,9 +333,9 @@ LVS included.
      -
    * - quad, single-tone conversion gain at -30 dBm (dB)
      - 3 to 10
-     - 9.10
+     - 9.11
      -
-     - 7.38
+     - 7.40
      - 9.87
      -
    * - bias, start-up settling (us)
@@ -309,6 +345,27 @@ LVS included.
      -
      -
      - 0.79
+   * - if_out, IF output impedance peaking (dB)
+     - 1 or less
+     - 0
+     -
+     - 0
+     - 0
+     -
+   * - if_out, IF common-mode impedance peaking (dB)
+     -
+     - 0.00
+     -
+     - 0
+     - 0.02
+     -
+   * - lo_buffer, single-tone conversion gain at -30 dBm (dB)
+     - 3 to 10
+     - 9.12
+     -
+     - 7.43
+     - 9.88
+     -
 
 Model against transistors
 -------------------------
@@ -331,53 +388,53 @@ transistor columns of IIP3, P1dB and S11 repeat the table above.
      - fast_hot
    * - conversion gain, one tone at -30 dBm (dB)
      - transistors
-     - 9.09
-     - 9.00
-     - 7.38
-     - 9.87
-     - 9.15
+     - 9.08
+     - 8.99
+     - 7.35
+     - 9.86
+     - 9.13
    * -
      - model
-     - 8.99
-     - 8.86
-     - 7.32
+     - 8.95
+     - 8.83
+     - 7.23
      - 9.73
-     - 9.07
+     - 9.04
    * - gain error, specification 0.5 or less (dB)
      - model
-     - 0.11
-     - 0.15
-     - 0.06
      - 0.13
-     - 0.08
+     - 0.15
+     - 0.12
+     - 0.13
+     - 0.10
    * - IIP3 (dBm)
      - transistors
-     - +11.2
-     - +9.0
-     - +13.9
+     - +11.3
+     - +9.1
+     - +15.3
      - +10.3
-     - +12.1
+     - +12.3
    * -
      - model
-     - +8.7
-     - +7.9
-     - +8.5
-     - +11.0
-     - +10.7
+     - +8.8
+     - +7.5
+     - +8.6
+     - +12.5
+     - +12.0
    * - input P1dB (dBm)
      - transistors
-     - +0.3
+     - +0.4
      - -0.5
-     - +0.6
-     - +1.2
-     - +1.7
+     - +0.7
+     - +1.3
+     - +1.8
    * -
      - model
+     - -1.0
+     - -2.2
      - -1.1
-     - -1.8
-     - -1.2
-     - +1.2
-     - +0.9
+     - +2.7
+     - +2.2
    * - S11, worst 860 to 930 MHz (dB)
      - transistors
      - -34.2
@@ -392,13 +449,40 @@ transistor columns of IIP3, P1dB and S11 repeat the table above.
      - -13.6
      - -15.1
      - -23.6
+   * - conversion gain into 500 ohm and 2 pF (dB)
+     - transistors
+     - 8.41
+     - 8.29
+     - 6.42
+     - 9.38
+     - 8.46
+   * -
+     - model, error (model_gain_500_db)
+     - -0.19
+     - -0.21
+     - -0.20
+     - -0.19
+     - -0.16
+   * - model's P1dB less the transistors' (model_p1db_error_db, dB)
+     - model
+     - -1.39
+     - -1.69
+     - -1.77
+     - +1.40
+     - +0.41
 
-The model follows the conversion gain within 0.15 dB at every corner. It places the
-compression 0.0 to 1.8 dB early, because it fits one cubic term to a clipping IF stage. Its
-IIP3 lies within 1.4 dB of the transistors' at slow_cold, fast_cold and fast_hot, and 2.6 dB
-(tt) and 5.4 dB (slow_hot) below it. The model's noise figure lies within 0.03 dB of the
-transistors' amplifier-mode estimate, since its noise source is taken from the same
-``.noise`` run.
+The model follows the conversion gain within 0.16 dB at every corner on the specified load,
+and into 500 ohm and 2 pF it lies 0.16 to 0.21 dB under the transistors, because it drives the
+pins through the followers' measured output resistance (44 to 86 ohm differential at 1 MHz).
+The transistors' P1dB in the table is the p1db bench's own deck, run by the model bench on
+the same blocks. The model places the compression 1.4 to 1.8 dB early at tt, slow_cold and
+slow_hot and 0.4 to 1.4 dB late at the fast corners, because one cubic term, its a1 held at
+the -30 dBm gain, cannot follow an IF stage that stays flat and then clips (doc/failures,
+Model bench, A cubic fitted jointly with the gain). Its IIP3 lies within 2.2 dB of the
+transistors' at slow_cold, fast_cold and fast_hot, and 2.6 dB (tt) and 6.7 dB (slow_hot)
+below it, and it holds at the 0.4 V peak-to-peak LO drive only (LO amplitude, below). The
+model's noise figure lies within 0.02 dB of the transistors' amplifier-mode estimate, since
+its noise source is taken from the same ``.noise`` run.
 
 Curves
 ------
@@ -406,8 +490,9 @@ Curves
 Every curve is drawn by ``make datasheet`` (sweeps/datasheet.py) from the runs it makes with
 ``signoff sim sweeps/datasheet.toml`` on the extracted core, 2026-12-25. The command of each
 run is in build/datasheet/curves.json. The curves and the figures read from them in this
-section, and the LO-amplitude sweep below, were made with R_L = 255 ohm and have not been
-redrawn since R_L rose to 273 ohm. That change raised the gain by 0.58 to 0.59 dB and lowered
+section, and the LO-amplitude sweep below, were made with R_L = 255 ohm, with if_out and
+lo_buffer from their schematics, and have not been redrawn since R_L rose to 273 ohm and the
+two blocks were drawn. That change raised the gain by 0.58 to 0.59 dB and lowered
 the noise figure by 0.09 to 0.11 dB at every corner (Figures by corner above), and moved the
 intercepts as the tables above show.
 
@@ -450,7 +535,8 @@ below).
 
 .. image:: curve_layout.png
 
-The drawn core at one scale (build/gds from ``make layout``).
+The drawn core at one scale (build/gds from ``make layout``, before if_out and lo_buffer were
+drawn). Each block's own picture is under Layout.
 
 LO amplitude
 ------------
@@ -541,7 +627,7 @@ k3                           amplifier-mode single tone at 100 MHz, -30 to +3 dB
                              k3 = a3 G_F^2 / a1^3
 ============================ =====================================================================
 
-Parameters by corner, from the model bench of the same sign-off run (core extracted).
+Parameters by corner, from the model bench of the same sign-off run (every block extracted).
 
 .. list-table::
    :header-rows: 1
@@ -570,24 +656,36 @@ Parameters by corner, from the model bench of the same sign-off run (core extrac
      - 806
      - 372
      - 612
-   * - follower_gain
+   * - follower_gain, unloaded
+     - 1.001
+     - 1.001
+     - 1.001
+     - 1.002
+     - 1.002
+   * - G_F, followers into 2 kohm and 2 pF
      - 0.972
      - 0.971
      - 0.961
      - 0.981
      - 0.973
+   * - rout (ohm)
+     - 30.5
+     - 31.3
+     - 43.2
+     - 22.1
+     - 30.9
    * - pole (MHz)
+     - 182
      - 183
-     - 184
-     - 112
-     - 299
-     - 180
+     - 111
+     - 297
+     - 179
    * - k3 (1/V^2)
-     - -0.206
-     - -0.279
-     - -0.215
-     - -0.153
-     - -0.115
+     - -0.202
+     - -0.304
+     - -0.211
+     - -0.108
+     - -0.086
    * - vsw (mV)
      - 65.3
      - 54.0
@@ -595,34 +693,34 @@ Parameters by corner, from the model bench of the same sign-off run (core extrac
      - 52.1
      - 83.7
    * - lo_gain
-     - 1.72
-     - 1.47
-     - 1.78
-     - 1.68
-     - 1.97
+     - 1.57
+     - 1.35
+     - 1.62
+     - 1.55
+     - 1.81
    * - lo_amplitude (V)
      - 0.180
-     - 0.137
-     - 0.231
-     - 0.149
-     - 0.249
+     - 0.140
+     - 0.228
+     - 0.155
+     - 0.252
    * - rlo (kohm)
-     - 5.30
-     - 4.89
-     - 6.75
-     - 3.83
-     - 5.88
+     - 4.82
+     - 4.50
+     - 5.92
+     - 3.58
+     - 5.26
    * - clo (fF)
-     - 58.3
-     - 58.3
-     - 59.5
-     - 57.4
-     - 58.1
+     - 87.3
+     - 87.9
+     - 88.3
+     - 86.6
+     - 86.5
    * - vlocm (V)
      - 2.28
-     - 2.14
+     - 2.15
      - 1.70
-     - 3.04
+     - 3.03
      - 2.62
    * - vocm (V)
      - 1.91
@@ -645,20 +743,23 @@ Parameters by corner, from the model bench of the same sign-off run (core extrac
 
 vsw lies 22 to 34 % above 2 V_T (40, 52 and 69 mV at -40, 27 and 125 C), the width of an
 ideal pair. The difference was not traced to its parts. The LO buffer's small-signal gain
-from the pins to the quad bases is 1.5 to 2.0 at 800 MHz, and it limits at lo_amplitude, 2.5
-to 3.0 times vsw, where tanh(lo_amplitude / vsw) is within 1.3 % of 1 at every corner. The
-pole, measured with the 2 kohm and 2 pF load in place, is lowest where rl is highest, at
-112 MHz at slow_hot, close to the 100 MHz IF.
+from the pins to the quad bases is 1.3 to 1.8 at 800 MHz, and it limits at lo_amplitude, 2.6
+to 3.0 times vsw, where tanh(lo_amplitude / vsw) is within 1.2 % of 1 at every corner. The
+drawn buffer's pins carry 87 fF each (clo), about 29 fF more than its schematic's, which is
+its extracted wiring and the pins' routes inside the cell. The pole, measured with the
+2 kohm and 2 pF load in place, is lowest where rl is highest, at 111 MHz at slow_hot, close
+to the 100 MHz IF. rout is half the followers' differential output impedance at 1 MHz with
+the load taken off.
 
 The model leaves out what its bench does not measure: the output impedance's frequency
 dependence (rout is the 1 MHz value), LO feedthrough and the LO's own harmonics at the
-output, the dependence of its intercept on the LO level, the RF stage's own distortion, and any dependence on VCC or
-temperature other than through the corner's parameters.
+output, the dependence of its intercept on the LO level, the RF stage's own distortion, and
+any dependence on VCC or temperature other than through the corner's parameters.
 
 Design figures
 --------------
 
-Transistors, core extracted, from the project's own printed figures of the same sign-off run
+Transistors, every block extracted, from the project's own printed figures of the same sign-off run
 (``signoff run signoff/klomixcore.toml``, the CI run of 2026-12-25): iz_ua and lob_hold_v of the s11 bench,
 vce_peak_v, follower_min_ma, quad_iop_min_ma, quad_ion_min_ma and vce_peak_q4_v of the
 twotone bench, the same emitter currents, vce_peak_q4_v, quad_vce_min_v and rf_vce_min_v of
@@ -681,51 +782,53 @@ the p1db bench, nf_900mhz_db of the noise bench and vce_max_cold_v of the op ben
      - 773
    * - LO swing held, v(LOBP,LOBN) (V)
      - 0.18
-     - 0.14
+     - 0.13
      - 0.23
      - 0.15
      - 0.25
    * - highest transient V_CE, two tones (V)
-     - 1.23
-     - 1.17
-     - 1.25
-     - 1.33
-     - 1.42
+     - 1.22
+     - 1.16
+     - 1.24
+     - 1.34
+     - 1.41
    * - lowest follower current, two tones (mA)
      - 1.09
      - 0.87
-     - 1.05
+     - 1.06
      - 1.20
      - 1.41
    * - lowest quad emitter current of a side, two tones (mA)
-     - 0.21
+     - 0.20
      - 0.14
-     - 0.16
-     - 0.26
-     - 0.32
+     - 0.15
+     - 0.24
+     - 0.30
    * - Q4's highest V_CE, two tones (V)
-     - 0.84
-     - 0.56
-     - 0.57
-     - 1.33
-     - 1.29
+     - 0.85
+     - 0.58
+     - 0.58
+     - 1.34
+     - 1.30
    * - lowest quad V_CE at -6 dBm (V)
      - 0.47
      - 0.45
-     - 0.44
+     - 0.45
      - 0.64
      - 0.62
    * - NF at 900 MHz, amplifier mode (dB)
-     - 12.08
-     - 11.84
-     - 15.81
-     - 9.77
-     - 12.70
+     - 12.11
+     - 11.87
+     - 15.84
+     - 9.79
+     - 12.73
 
 At 3.6 V and -40 C the highest static V_CE is 1.302 to 1.308 V. At -6 dBm the RF stage's
-lowest V_CE (Q1 and Q4) is 0.74, 0.48, 0.44, 1.25 and 1.16 V at the five corners, and each
-quad side's emitter current falls to within 21 uA of zero once a cycle, the class-AB input
-stage cutting one side off, while Q4's V_CE peaks at 0.59 to 1.34 V. The quad's emitter
+lowest V_CE (Q1 and Q4) is 0.74, 0.48, 0.45, 1.25 and 1.17 V at the five corners, and each
+quad side's emitter current falls to within 35 uA of zero once a cycle, the class-AB input
+stage cutting one side off, while Q4's V_CE peaks at 0.60 to 1.35 V. The followers' current
+is their emitter current, the load's current plus the sinks' (a replica sink unit in the
+bench). The quad's emitter
 currents are read through the 5.0 and 5.4 ohm stub resistances that spice/klomixcore.spice
 gives the IOP and ION routes. The quad's
 lowest V_CE is the own row quad_headroom, 0.3 V or more, met at every corner. The NF at
@@ -745,7 +848,41 @@ The IOP and ION routes between the two cells are short stubs, estimated in
 spice/klomixcore.spice as 0.2 and 0.3 fF from the distance between the quad's straps and
 rf_stage's buses (2.1 and 3.9 um of 0.4 um Metal3, 0.067 fF/um with the kit's extraction
 coefficients) and one via stack each, and as 5.0 and 5.4 ohm from the same Metal3 (0.088
-ohm/sq) and two 9 ohm Via3 cuts in parallel.
+ohm/sq) and two 9 ohm Via3 cuts in parallel. A grounded Metal3 strip over each of the quad's
+tie columns stands between the array and the spines, so that each collector couples as much
+to LOBP as to LOBN: 0.2002 and 0.2000 fF for CP, 0.1900 and 0.1899 fF for CN, against 0.209
+and 0.202 fF before it (``make wiring`` holds them within 2 % of each other).
+
+if_out mirrors its two R_L resistors, C_IF and the two common-mode capacitors about the axis
+between CP and CN, which enter on Metal4 at the middle of its lower edge. The followers lie in
+one row, D PNPNNPNP D, and the sinks in another, D (PN) x 14, the reference, (NP) x 14 D, so
+that each side's units share one centroid, with tied dummies at the row ends; IFP and IFN
+leave on Metal5 at its upper edge. lo_buffer takes LOP and LON on its left edge and gives
+LOBP and LOBN on its right, the edge that faces the quad's LO spines. Its limiting pair is one
+unit a side, mirrored about the row's centre between two tied dummies: a cross-quad of two
+units a side would halve their current density and double the capacitance on LOBP and LOBN,
+which slows the edges that set the core's intercept. The tail units, the level-shift sinks
+and the reference share one centroid in one row with tied dummies at its ends, and each
+resistor pair is drawn interdigitated in equal segments. The bias cell's mirror row now has
+an IBRF unit between its two reference units, so that IBRF, IBLO and IBIF all share the
+reference's centroid (IBRF was 4.41 um off it), and its eight PTAT segments have a tied dummy
+segment at each end. Every block passes layout/latchup.py, which counts a tie only when its
+Metal1 reaches the GND net.
+
+Each block drawn alone (``make pictures``, layout/render.py, from build/gds of ``make
+layout``), and a close-up of rf_stage's left unit group beside the Q1 and Q4 units:
+
+.. image:: layout_rf_stage.png
+
+.. image:: layout_rf_stage_units.png
+
+.. image:: layout_quad.png
+
+.. image:: layout_if_out.png
+
+.. image:: layout_lo_buffer.png
+
+.. image:: layout_bias.png
 
 Wiring of the emitter nodes, ``make wiring`` (layout/wiring.py on the cells that ``signoff
 extract`` draws out of the layout, capacitance only), 2026-12-25:
@@ -753,11 +890,11 @@ extract`` draws out of the layout, capacitance only), 2026-12-25:
 ========= ============= ============= ============== ===========
 net       rf_stage (fF) quad (fF)     route (fF)     total (fF)
 ========= ============= ============= ============== ===========
-IOP       8.29          10.38         0.2 (est.)     18.87
+IOP       8.29          10.34         0.2 (est.)     18.82
 ION       8.33          8.48          0.3 (est.)     17.11
 ========= ============= ============= ============== ===========
 
-Of these, 5.93 and 5.73 fF (rf_stage) and 5.72 and 3.99 fF (quad) go to ground, 2.36 fF
+Of these, 5.93 and 5.73 fF (rf_stage) and 5.74 and 3.99 fF (quad) go to ground, 2.36 fF
 from ION to C3 in rf_stage, and 0.64 fF between IOP and ION, all in the quad. Each of the
 quad's collectors couples 0.92 to 0.95 fF to each emitter node. The layout's budget is
 37 fF a node (14 fF the target), under 7 fF IOP-ION and under 1 fF a collector-emitter
@@ -767,24 +904,25 @@ which no drawing of the wiring removes (Linearity of the core, The emitter nodes
 Area
 ----
 
-Drawn blocks, from LVS (``CELL.area_um2`` of ``signoff run signoff/BLOCK.toml``, 2026-12-25).
-if_out and lo_buffer are not drawn: their rows are estimates from their schematics, the sum
-of their devices' footprints (``make area``, layout/estimate.py, which adds the kit's heads
-and enclosures to each device and no wiring or spacing). The same sum for the drawn blocks
-shows what wiring and spacing added there, a factor of 1.57 to 3.34, and the estimated
-outlines of if_out and lo_buffer use that range.
+Every block is drawn. The drawn column is each block's area from LVS (``CELL.area_um2`` of
+``signoff run signoff/BLOCK.toml``, the CI run of 2026-12-25). The devices column is the sum of
+each block's device footprints (``make area``, layout/estimate.py, which adds the kit's heads
+and enclosures to each device and no wiring or spacing), so the ratio of the two shows what
+wiring, spacing, dummies and ties added.
 
-============ ============== ================== ==========================================
-block        devices (um2)  drawn (um2)        outline
-============ ============== ================== ==========================================
-rf_stage     30437          55435              384 x 144 um, from LVS
-quad         762            1200               36 x 34 um, from LVS
-bias         1920           6416               130 x 50 um, from LVS
-if_out       3803           6000 to 12700      estimate, not drawn
-lo_buffer    2148           3400 to 7200       estimate, not drawn
-============ ============== ================== ==========================================
+============ ============== ============= ===============
+block        devices (um2)  drawn (um2)   outline (um)
+============ ============== ============= ===============
+rf_stage     30437          55435         384 x 144
+quad         762            1200          36 x 34
+bias         2123           6416          130 x 50
+if_out       3953           13546         163 x 83
+lo_buffer    2279           7568          81 x 94
+total        39554          84164
+============ ============== ============= ===============
 
 The RF stage's six decoupling capacitors (40 pF) hold 26,600 um2 of MIM in it; its two rows
-around the quad's channel cost 12,900 um2 over the one-row form that it replaced. The five
-blocks come to an estimated 72,000 to 83,000 um2 before the routes between them and the
-pads.
+around the quad's channel cost 12,900 um2 over the one-row form that it replaced. if_out's
+width is set by its two R_L resistors, which lie end to end (77 um each), and lo_buffer leaves
+room beside its coupling capacitors. The routes between the blocks and the pads are not in
+the total.

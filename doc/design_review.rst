@@ -440,3 +440,128 @@ core extracted, as named in each attempt record.
      - The op bench at every point of doc/nf_levers.rst.
      - Not met as a fault: the highest V_CE rises from 1.37 to 1.44 V between 20 and 16 ohm
        (IBRF 65 to 50 uA), so no re-split was needed.
+
+Review of the last two blocks and the model
+-------------------------------------------
+
+These cases are the repairs found by reviews of the drawn core and of the model, taken up when
+if_out and lo_buffer were drawn. Figures are from ``signoff run`` of each configuration (the
+CI run of 2026-12-25, every block extracted) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 22 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 36
+     - if_out undrawn: its row, the followers' stability, judged on the schematic only.
+     - Blocks the sign-off of the drawn mixer.
+     - layout/if_out.py: R_L pair, C_IF and the common-mode capacitors mirrored about the
+       CP-CN axis; followers and sinks in one interleaved row each with tied dummies; the
+       script takes every passive's size from the schematic.
+     - signoff/if_out.toml (DRC, LVS, if_stability at tt, slow_hot, fast_cold, extracted);
+       tests/test_if_out.py (centroids, units against the schematic).
+     - SIGNOFF PASS; peaking 0 dB at the three corners.
+   * - 37
+     - lo_buffer undrawn; a cross-quad of the limiting pair, as planned, needs two units a
+       side.
+     - Blocks the sign-off of the drawn mixer.
+     - layout/lo_buffer.py: one unit a side mirrored between tied dummies (a cross-quad would
+       halve the current density and double the capacitance on LOBP and LOBN); tail, shift
+       sinks and reference in one common-centroid row; resistor pairs interdigitated; LOBP and
+       LOBN out on the edge facing the quad, their wiring balanced (3.50 and 3.63 fF).
+     - signoff/lo_buffer.toml (DRC, LVS, function at tt, slow_hot, fast_cold, extracted).
+     - SIGNOFF PASS; conversion gain 9.12, 7.43 and 9.88 dB.
+   * - 38
+     - The bias cell's IBRF units sat 4.41 um off the reference's centre, and its eight PTAT
+       segments had no end dummies.
+     - Mirror error in I_Z over gradients; edge etch on the outer PTAT segments.
+     - An IBRF unit between the two reference units (C M R M C), the halves mirrored; a tied
+       dummy segment at each end of the PTAT row, in layout and schematic.
+     - signoff/bias.toml; the start-up and op benches of the mixer.
+     - IBRF, IBLO and IBIF centroids on the reference's centre; start-up 1.09 us at tt and
+       supply current unchanged.
+   * - 39
+     - The quad's collectors coupled unequally to the two LO lines (CP 0.209 fF to LOBP,
+       0.202 fF to LOBN), so the differential LO reached the collectors.
+     - LO feedthrough.
+     - A grounded Metal3 strip over each tie column, between the array and the spines.
+     - ``make wiring`` (layout/wiring.py, in CI), each collector's two couplings within 2 %;
+       lo_feedthrough_dbv of the twotone bench.
+     - 0.08 % apart at each collector; feedthrough -73.0 to -88.2 dBV nominal.
+   * - 40
+     - layout/latchup.py took a tie whose Metal1 was a floating island, and printed PASS on an
+       empty cell or on N+ drawn on a datatype that it did not read.
+     - A latch-up hole passed as checked.
+     - A tie counts only when its Metal1 reaches the GND-labelled net through metal and vias; a
+       cell with no N+ area or no tie fails; Activ on an unjudged datatype is refused.
+     - tests/test_latchup.py (floating island, tie joined by vias, empty cell, filler and
+       mask datatypes); ``make layout`` on all five blocks.
+     - The new cases fail as intended; all five blocks pass.
+   * - 41
+     - The stability bench judged only the differential output impedance.
+     - A common-mode peaking of the followers into pin capacitance would pass unseen.
+     - A second AC run: 1 pF from each IF pin to ground and equal test currents into both; the
+       locked differential run is left as it was.
+     - cm_peaking_db of the stability bench at every corner.
+     - 0.02 dB at most (fast_cold).
+   * - 42
+     - The model drove its IF pins through a fixed 1 ohm, while the followers' differential
+       output impedance is 44 to 86 ohm.
+     - The model's gain is wrong on any load but the bench's.
+     - The held deck measures the followers' unloaded gain and the output impedance by a
+       current into IFP-IFN; both go to the model.
+     - model_gain_500_db of the model bench (500 ohm and 2 pF), every corner.
+     - -0.16 to -0.21 dB; into 100 ohm 5.10 dB against the transistors' 5.50 dB at tt (was
+       8.82 dB).
+   * - 43
+     - The cubic was fitted jointly with a1 (13.88 dB against a -30 dBm gain of 13.01 dB at
+       tt), so k3 was referred to the wrong gain.
+     - Wrong model compression.
+     - a1 held at the lowest level's gain and a3 fitted alone; the model bench runs the
+       transistors' p1db deck and prints the difference.
+     - tests/test_model.py (a1 held under a swelling gain); model_p1db_error_db at every
+       corner.
+     - -1.8 to +1.4 dB: one cubic term cannot follow a clipping IF stage (doc/failures,
+       Model bench).
+   * - 44
+     - The model's IIP3 does not follow the LO level, while the transistors' rises by 4.4 to
+       5.7 dB from 0.1 to 0.8 V peak-to-peak.
+     - The model misleads a user who drives the LO otherwise.
+     - Stated in the model's header and the datasheet: its intercept holds at 0.4 V
+       peak-to-peak a pin only. No LO-dependent term is fitted.
+     - Read in model/klomixcore.va and the datasheet's LO amplitude section.
+     - Stated, not modelled.
+   * - 45
+     - The model bench kept an unused hold voltage while the held deck wrote 5 mV itself; the
+       IF filter fault's comment named no row.
+     - Two places for one number; a fault whose purpose is unclear.
+     - The deck keeps the 5 mV; the comment names conversion_tt, and the fault now rebuilds
+       if_out, whose script reads C_IF from the schematic.
+     - The fault check of signoff/klomixcore.toml.
+     - Caught: conversion_tt -3.90 dB against 9.08 dB.
+   * - 46
+     - With if_out extracted the two-tone bench's probes of the followers by instance name
+       find no device, and no two-tone row is measured.
+     - Blocks the two-tone rows on the drawn mixer.
+     - Each side's follower current from the load's current (0 V sources) and a replica sink
+       unit at the sinks' gate and the pin.
+     - tests/test_benches.py (the replica against the schematic's sinks); follower_min_ma
+       at every corner.
+     - 1.091 mA at tt, 2 pF, against 1.09 mA by the old probes on the schematic; 0.87 mA at
+       slow_cold.
+   * - 47
+     - With every block extracted the route estimates decide part of the core's intercept:
+       the LO route's 10 fF (was 30 fF with the buffer's own wiring) costs 1.03 dB at CP-CN
+       at slow_hot.
+     - The core's layout loss; the top cell's LO route.
+     - None in the circuit; the top cell will draw the route (plan case 19).
+     - doc/failures, Core intercept with every block extracted; iip3_core_layout_loss in
+       signoff/pending.
+     - +12.73 dBm at slow_hot (2.29 dB under the schematic), +11.29 dBm lowest (slow_cold);
+       the +10 dBm target holds.
