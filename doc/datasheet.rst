@@ -10,12 +10,12 @@ enable biases every block, and a limiting buffer with an open-loop common-mode l
 quad from 173 ohm with a PTAT swing of about +-90 mV a side at 27 C. With EN low every block
 is off, the LO buffer's divider through a switch under its diode stack.
 
-Each figure below names its source. Transistor figures come from the whole mixer in
-ngspice 45 with the kit's models, with all five blocks simulated from their extracted
-layouts (wiring capacitance, no wire resistance) and the routes between them as estimated
-wire loads, since the top cell is not drawn yet. Curves and sweeps that predate the drawn
-if_out and lo_buffer say so. Model figures come from the Verilog-A model (model/klomixcore.va) with the
-parameters that the model bench measured on those transistors at the same corner.
+Each figure below names its source. Transistor figures come from the whole mixer in ngspice
+45 with the kit's models, with all five blocks simulated from their extracted layouts
+(wiring capacitance, no wire resistance) and the routes between them as estimated wire
+loads, since the top cell is not drawn yet. Curves and sweeps that predate the drawn if_out
+and lo_buffer say so. Model figures come from the Verilog-A model (model/klomixcore.va) with
+the parameters that the model bench measured on those transistors at the same corner.
 
 Ports
 -----
