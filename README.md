@@ -179,13 +179,13 @@ in CI, and LU.b stays open in signoff/pending as a 'tool:' row.
 
 CI (`.ci/run`) installs requirements.txt and runs `make test`, which prints the open items of
 signoff/pending before the sign-off runs. On a clean clone with an empty HOME, with the
-locked limits beside it, it took 16 min 49 s of wall time on 8 cores (2026-12-25, against an
-aim of 30 minutes). .ci/run exited 0: 223 unit tests passed with the one listed miss,
-rf_stage, quad and bias gave SIGNOFF PASS, if_out and lo_buffer SIGNOFF OPEN with their
-undrawn layouts open, and klomixcore SIGNOFF OPEN with only nf open. model_gain was met at
-every corner (0.06 to 0.15 dB), the own rows rf_headroom, iip3_load_1pf and iip3_load_4pf
-were met, all four planted faults were caught, and the lock compared equal. The tables above
-are that run's figures.
+locked limits beside it, it took 21 min 12 s of wall time on 8 cores (2026-12-25, against an
+aim of 30 minutes). .ci/run exited 0: 241 unit tests passed with the one listed miss, all
+five blocks passed the latch-up check and `make wiring` held its budgets, rf_stage, quad,
+bias, if_out and lo_buffer each gave SIGNOFF PASS, and klomixcore SIGNOFF OPEN with only nf
+open, every block extracted. model_gain was met at every corner (0.10 to 0.15 dB), the own
+rows were met, all four planted faults were caught, and the lock compared equal. The tables
+above are that run's figures.
 
 ## Layout of the project
 
