@@ -263,7 +263,7 @@ match at tt, so the row keeps 3.2 dB of margin with the pad.
 The LO feedthrough at the IF pins lies between -73.0 dBV (slow_hot) and -88.2 dBV (fast_cold)
 with nominal devices. Under the ten mismatch seeds at tt it rises to -49.3 to -69.2 dBV: the
 devices' mismatch, not the layout, sets it. In the quad's layout each collector couples
-within 0.1 % equally to LOBP and LOBN (``make wiring``).
+within 0.1 % equally to LOBP and LOBN (``make wiring`` on the extracted quad, 2026-12-25).
 
 The noise figure is an estimate from ``.noise`` with the quad held, because ngspice has no
 periodic noise analysis and its devices are silent in a transient. It misses the
@@ -851,7 +851,8 @@ coefficients) and one via stack each, and as 5.0 and 5.4 ohm from the same Metal
 ohm/sq) and two 9 ohm Via3 cuts in parallel. A grounded Metal3 strip over each of the quad's
 tie columns stands between the array and the spines, so that each collector couples as much
 to LOBP as to LOBN: 0.2002 and 0.2000 fF for CP, 0.1900 and 0.1899 fF for CN, against 0.209
-and 0.202 fF before it (``make wiring`` holds them within 2 % of each other).
+and 0.202 fF before it (layout/wiring.py on the extracted quad from ``signoff extract``,
+2026-12-25; ``make wiring`` holds them within 2 % of each other).
 
 if_out mirrors its two R_L resistors, C_IF and the two common-mode capacitors about the axis
 between CP and CN, which enter on Metal4 at the middle of its lower edge. The followers lie in

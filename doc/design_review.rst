@@ -474,7 +474,8 @@ CI run of 2026-12-25, every block extracted) unless a row names another run.
      - layout/lo_buffer.py: one unit a side mirrored between tied dummies (a cross-quad would
        halve the current density and double the capacitance on LOBP and LOBN); tail, shift
        sinks and reference in one common-centroid row; resistor pairs interdigitated; LOBP and
-       LOBN out on the edge facing the quad, their wiring balanced (3.50 and 3.63 fF).
+       LOBN out on the edge facing the quad, their wiring balanced (3.50 and 3.63 fF to
+       other nets, ``signoff extract signoff/lo_buffer.toml lo_buffer``, extracted).
      - signoff/lo_buffer.toml (DRC, LVS, function at tt, slow_hot, fast_cold, extracted).
      - SIGNOFF PASS; conversion gain 9.12, 7.43 and 9.88 dB.
    * - 38
@@ -493,7 +494,8 @@ CI run of 2026-12-25, every block extracted) unless a row names another run.
      - A grounded Metal3 strip over each tie column, between the array and the spines.
      - ``make wiring`` (layout/wiring.py, in CI), each collector's two couplings within 2 %;
        lo_feedthrough_dbv of the twotone bench.
-     - 0.08 % apart at each collector; feedthrough -73.0 to -88.2 dBV nominal.
+     - 0.08 % apart at each collector (``make wiring`` on the extracted quad, before and
+       after the strip); feedthrough -73.0 to -88.2 dBV nominal.
    * - 40
      - layout/latchup.py took a tie whose Metal1 was a floating island, and printed PASS on an
        empty cell or on N+ drawn on a datatype that it did not read.

@@ -89,3 +89,16 @@ tt (``signoff sim signoff/klomixcore.toml conversion --corner tt``, 2026-12-25) 
 the quad with every unit on IOP or ION and no internal piece left. A cell drawn in pieces
 needs ``joined`` in every configuration that extracts it. That form was not adopted; the
 straps stand.
+
+LO lines coupled unequally to the collectors
+--------------------------------------------
+The quad's LO spines lie side by side left of the array and the collector spines right of
+it, so the inner LO spine (LOBP) stood nearer the collector tracks' ends than LOBN. In the
+extracted quad (``signoff extract signoff/quad.toml quad``, layout/wiring.py, 2026-12-25) CP
+coupled 0.209 fF to LOBP and 0.202 fF to LOBN, CN 0.197 and 0.190 fF, so part of the
+differential LO reached each collector. Swapping the two LO spines on a copy swapped the
+excess to LOBN, which located it. A grounded Metal3 strip over each tie column, between the
+array and the spines and joined to the ties by via stacks, now stands in the way: CP reads
+0.2002 and 0.2000 fF, CN 0.1900 and 0.1899 fF, and ``make wiring`` fails if a collector's
+two couplings lie more than 2 % apart. The strip adds about 0.4 fF to ground on each LO line
+and 0.3 fF on each collector; the quad's own configuration still gives SIGNOFF PASS.
