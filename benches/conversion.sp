@@ -23,8 +23,9 @@ vtone tone 0 sin(0 {sqrt(8*50*1e-6)} 900meg)
 rsrc tone drive 50
 cblock drive rfin 100p
 
-* if load
-rload ifp ifn 2k
+* if load, the specified one unless the model bench sets another
+.param load_ohm = 2k
+rload ifp ifn {load_ohm}
 cload ifp ifn 2p
 
 * rshunt: the drawn rf_stage's tied dummy HBTs, every terminal on GND, left the operating

@@ -21,7 +21,7 @@ k3                            compression.sp, amplifier-mode compression at 100 
 ============================  ===========================================================
 
 The conversion gain is never fitted. The model predicts it from these, and the bench
-compares it with the transistors' single-tone conversion gain at -30 dBm (conversion.sp),
+compares it with the transistors' single-tone conversion gain at -30 dBm (benches/conversion.sp),
 on the specified load and on a second one (500 ohm and 2 pF), and compares the model's
 1 dB compression point with the transistors' (benches/p1db.sp, run on the same blocks).
 """
@@ -332,7 +332,7 @@ def model_gain(folder, lo_pp_v=None, load_ohm=None):
 
 
 def transistor_gain(folder, load_ohm=None):
-    run_deck("conversion.sp", folder, load_ohm=load_ohm)
+    run_deck("conversion.sp", folder, load_ohm=load_ohm, bench=True)
     return single_tone_gain(read_record(folder / "conversion.dat"))
 
 

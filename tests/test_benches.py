@@ -12,7 +12,7 @@ from klomix.record import read_record
 ROOT = Path(__file__).resolve().parent.parent
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 PULSE = re.compile(r"^(vlo[pn])\s.*?pulse\(([^)]*)\)", re.IGNORECASE | re.MULTILINE)
-LO_DECKS = ["benches/twotone.sp", "benches/p1db.sp", "benches/conversion.sp", "benches/model/conversion.sp",
+LO_DECKS = ["benches/twotone.sp", "benches/p1db.sp", "benches/conversion.sp",
             "benches/model/lo.sp", "benches/model/model_conversion.sp", "benches/model/model_p1db.sp",
             "benches/model/model_twotone.sp", "sweeps/datasheet/twotone_levels.sp"]
 

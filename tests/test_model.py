@@ -294,6 +294,6 @@ def test_set_params():
 
 
 def test_conversion_decks_set_their_load():
-    for name in ("conversion.sp", "model_conversion.sp"):
-        text = (ROOT / "benches" / "model" / name).read_text()
+    for path in ("benches/conversion.sp", "benches/model/model_conversion.sp"):
+        text = (ROOT / path).read_text()
         assert ".param load_ohm = 2k" in text and "rload ifp ifn {load_ohm}" in text
