@@ -179,8 +179,8 @@ in CI, and LU.b stays open in signoff/pending as a 'tool:' row.
 
 CI (`.ci/run`) installs requirements.txt and runs `make test`, which prints the open items of
 signoff/pending before the sign-off runs. On a clean clone with an empty HOME, with the
-locked limits beside it, it took 21 min 12 s of wall time on 8 cores (2026-12-25, against an
-aim of 30 minutes). .ci/run exited 0: 241 unit tests passed with the one listed miss, all
+locked limits beside it, it took 21 min 38 s of wall time on 8 cores (2026-12-25, against an
+aim of 30 minutes). .ci/run exited 0: 239 unit tests passed with the one listed miss, all
 five blocks passed the latch-up check and `make wiring` held its budgets, rf_stage, quad,
 bias, if_out and lo_buffer each gave SIGNOFF PASS, and klomixcore SIGNOFF OPEN with only nf
 open, every block extracted. model_gain was met at every corner (0.10 to 0.15 dB), the own
