@@ -8,7 +8,7 @@ CROSSINGS := slow_cold_3v6,fast_hot_2v7,rc_wcs_fast_hot,rc_wcs_fast_cold,rc_bcs_
 
 MODEL := build/model/klomixcore.osdi
 
-.PHONY: setup tables layout wiring pictures model area typical corners crossings test unit sweep-levers nf-floor sweep-lo datasheet linearity
+.PHONY: setup tables layout wiring pictures model area typical corners crossings held-off test unit sweep-levers nf-floor sweep-lo datasheet linearity
 
 # python packages, installed once per change of the list
 setup: build/requirements.stamp
@@ -73,6 +73,10 @@ linearity: setup layout
 	$(LINEARITY) held_twotone --corner slow_hot --at vdd=2.7,2.5,2.4,2.35,2.3,2.25,2.2 --samples 0 -j 8 --out build/linearity/onset_slow_hot
 	$(LINEARITY) held_twotone --corner tt --at vdd=3.0,2.6,2.4,2.3,2.2,2.1 --samples 0 -j 8 --out build/linearity/onset_tt
 	$(LINEARITY) held_twotone --corner slow_cold --at vdd=2.7,2.5,2.4,2.3,2.25,2.2 --samples 0 -j 8 --out build/linearity/onset_slow_cold
+
+# the mixer held off for 20 ms after a supply ramp at fast_hot (the datasheet's off state)
+held-off: setup layout
+	$(SIGNOFF) sim sweeps/off_state.toml held_off --corner fast_hot --samples 0 --out build/off_state
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
