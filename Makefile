@@ -55,10 +55,12 @@ typical: setup layout
 corners: setup layout
 	$(SIGNOFF) run $(CONFIG) --only spec
 
-# each block's shortest bench at the range crossings, then s11 under mismatch (recorded)
+# each block's shortest bench at the range crossings, s11 under mismatch, and the off current
+# after a power-down (recorded)
 crossings: setup layout
 	$(SIGNOFF) sim sweeps/crossings.toml s11 conversion stability startup op --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
 	$(SIGNOFF) sim sweeps/crossings.toml s11 --corner tt --samples 10 -j 8 --out build/crossings_mismatch
+	$(SIGNOFF) sim sweeps/crossings.toml powerdown --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings_powerdown
 
 # the runs behind doc/linearity.rst, repeated on the mixer as it stands (not run in ci)
 LINEARITY := $(SIGNOFF) sim sweeps/linearity.toml

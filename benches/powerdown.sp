@@ -29,7 +29,7 @@ cload ifp ifn 2p
 * point singular at fast_hot and 125 C. trtol=0.5 and the 100 ns edge on en: with the
 * default trtol and a 10 ns edge the turn-off stopped on "timestep too small" at several
 * corners, at rf stage and lo buffer HBTs.
-.options method=gear reltol=1e-4 trtol=0.5 rshunt=1e10
+.options method=gear reltol=1e-4 trtol=0.5 rshunt=1e10 pivrel=1e-2
 
 .control
 set num_threads=1

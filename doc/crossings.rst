@@ -3,9 +3,11 @@ Range crossings and mismatch
 
 The five sign-off corners pair slow devices with 2.7 V and fast devices with 3.6 V. The
 specification's ranges also allow the crossings below, and each block's shortest bench was
-run once at each of them. All figures are schematic simulations of the whole mixer (no
-layout extracted), run on 2026-12-24 before the core was drawn, with the circuit as it
-stands after the LO buffer's off switch and common-mode law were changed.
+run once at each of them. The results table and the mismatch runs are schematic
+simulations of the whole mixer (no layout extracted), run on 2026-12-24 before the core was
+drawn, with the circuit as it stood after the LO buffer's off switch and common-mode law
+were changed. The off current after a power-down comes from a later run with every block
+extracted, after the bias cell gained its IBRF hold switch.
 
 Command (``make crossings``, which runs the configuration sweeps/crossings.toml)::
 
@@ -35,24 +37,50 @@ Each block is judged by one bench: rf_stage by s11, quad by conversion (single t
 runs at 3.6 V and 125 C (the row's conditions) and again at 3.6 V and -40 C, on the
 crossing's process, resistor, capacitor and HBT models.
 
-================= ======== ======= ====== ========= ======= ======= ======== ======= =======
-corner            S11      R_in    I_Z    gain      peaking settle  I_DD off V_CE    V_CE
-                  (dB)     (ohm)   (uA)   (dB)      (dB)    (us)    (uA)     125 C   -40 C
-================= ======== ======= ====== ========= ======= ======= ======== ======= =======
-slow_cold_3v6     -28.46   46.5    546    9.07      0       1.34    0.93     1.388   1.355
-fast_hot_2v7      -23.01   57.5    760    9.10      0       0.79    2.01     1.373   1.362
-rc_wcs_fast_hot   -14.12   74.4    576    8.43      0       1.15    2.01     1.377   1.365
-rc_wcs_fast_cold  -26.03   45.3    556    9.37      0       1.29    1.46     1.377   1.365
-rc_bcs_slow_hot   -21.17   59.5    719    8.68      0       0.84    1.59     1.384   1.351
-rc_bcs_slow_cold  -15.90   36.2    723    9.20      0       0.88    0.94     1.384   1.351
-================= ======== ======= ====== ========= ======= ======= ======== ======= =======
+================= ======== ======= ====== ========= ======= ======= ======= =======
+corner            S11      R_in    I_Z    gain      peaking settle  V_CE    V_CE
+                  (dB)     (ohm)   (uA)   (dB)      (dB)    (us)    125 C   -40 C
+================= ======== ======= ====== ========= ======= ======= ======= =======
+slow_cold_3v6     -28.46   46.5    546    9.07      0       1.34    1.388   1.355
+fast_hot_2v7      -23.01   57.5    760    9.10      0       0.79    1.373   1.362
+rc_wcs_fast_hot   -14.12   74.4    576    8.43      0       1.15    1.377   1.365
+rc_wcs_fast_cold  -26.03   45.3    556    9.37      0       1.29    1.377   1.365
+rc_bcs_slow_hot   -21.17   59.5    719    8.68      0       0.84    1.384   1.351
+rc_bcs_slow_cold  -15.90   36.2    723    9.20      0       0.88    1.384   1.351
+================= ======== ======= ====== ========= ======= ======= ======= =======
 
 Every block works at every crossing, and every row that these benches print is met (S11 at
-most -10 dB, gain 3 to 10 dB, peaking at most 1 dB, settling at most 5 us, off current at
-most 10 uA, V_CE at most 1.5 V). The tightest case is S11 with high-resistance passives on
-fast transistors at 125 C, where R_in reaches 74 ohm (-14.1 dB). It is the same case as
+most -10 dB, gain 3 to 10 dB, peaking at most 1 dB, settling at most 5 us, V_CE at most
+1.5 V). The tightest case is S11 with high-resistance passives on fast transistors at 125 C,
+where R_in reaches 74 ohm (-14.1 dB). It is the same case as
 slow_hot (-13.5 dB), because R_in follows the rsil sheet and its temperature coefficient,
 so no crossing was added as a row. The highest LO buffer V_CE was 1.03 V.
+
+Off current after a power-down
+------------------------------
+
+The power-down bench (benches/powerdown.sp) settles the mixer on, steps EN from 1.2 V to
+0 V, and reads the supply current 200 us later, on each crossing's own supply and
+temperature and again at 3.6 V and 125 C on its models. V_CE is the highest of any HBT with
+V_BE over 0.3 V at 3.6 V and 125 C. Every block is simulated from its extracted layout
+(``signoff sim sweeps/crossings.toml powerdown --corner`` with the six crossings,
+``--samples 0``, 2026-12-25, also in ``make crossings``).
+
+================= =========== =========== =======
+corner            I_DD off    I_DD off    V_CE
+                  (uA)        3.6 V,      3.6 V,
+                              125 C (uA)  125 C
+================= =========== =========== =======
+slow_cold_3v6     0.23        0.25        0.344
+fast_hot_2v7      0.22        0.30        0.343
+rc_wcs_fast_hot   0.22        0.30        0.343
+rc_wcs_fast_cold  0.23        0.30        0.343
+rc_bcs_slow_hot   0.19        0.25        0.344
+rc_bcs_slow_cold  0.23        0.25        0.344
+================= =========== =========== =======
+
+The off current stays under 0.31 uA at every crossing, against the 10 uA of the own rows
+idd_powerdown and idd_powerdown_hot, and no conducting HBT exceeds 0.35 V of V_CE.
 
 Enable at its lowest level
 --------------------------

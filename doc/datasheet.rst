@@ -8,7 +8,8 @@ R_CM = 69 ohm) with a 1.43 pF IF filter, which puts the differential pole near 1
 Emitter followers of 1.4 mA drive the IF pins. A delta-V_BE PTAT cell with start-up and
 enable biases every block, and a limiting buffer with an open-loop common-mode law drives the
 quad from 173 ohm with a PTAT swing of about +-90 mV a side at 27 C. With EN low every block
-is off, the LO buffer's divider through a switch under its diode stack.
+is off: the bias cell stops its outputs and holds IBRF at ground, and the LO buffer opens its
+divider through a switch under its diode stack.
 
 Each figure below names its source. Transistor figures come from the whole mixer in ngspice
 45 with the kit's models, with all five blocks simulated from their extracted layouts
@@ -77,7 +78,7 @@ Figures by corner
 -----------------
 
 Transistors, every block extracted: ``signoff run signoff/klomixcore.toml`` (the clean-clone CI
-run of 2026-12-25), each row
+run of 2026-12-26), each row
 from the bench named in the architecture's bench table. IIP3 is read at the IF pins unless the
 row names the quad collectors (CP-CN). The LO feedthrough is a figure of the twotone bench,
 not a row of the specification.
@@ -164,11 +165,11 @@ not a row of the specification.
      - 6.95
    * - start-up settling (us)
      - 5 or less
-     - 1.09
-     - 1.43
-     - 1.29
-     - 0.87
-     - 0.80
+     - 1.10
+     - 1.44
+     - 1.31
+     - 0.88
+     - 0.81
    * - IF output impedance peaking (dB)
      - 1 or less
      - 0
@@ -211,12 +212,33 @@ not a row of the specification.
      - +0.22
      - -0.42
      - -0.50
-   * - supply current, EN low (uA)
+   * - supply current 200 us after EN falls from the on state (uA)
+     - 10 or less (own row)
+     - 0.19
+     - 0.17
+     - 0.19
+     - 0.23
+     - 0.30
+   * - the same at 3.6 V, 125 C (uA)
+     - 10 or less (own row)
+     - 0.26
+     - 0.25
+     - 0.25
+     - 0.30
+     - 0.30
+   * - highest V_CE of an HBT with V_BE over 0.3 V, 200 us after EN falls, 3.6 V, 125 C (V)
+     - 1.5 or less (own row)
+     - 0.335
+     - 0.344
+     - 0.344
+     - 0.343
+     - 0.343
+   * - supply current with EN low, before EN first rises (uA)
      - 10 or less (own row)
      - 0.40
-     - 0.17
+     - 0.18
      - 0.88
-     - 0.53
+     - 0.54
      - 2.68
    * - LO feedthrough at 800 MHz, v(IFP,IFN) (dBV)
      -
@@ -229,12 +251,10 @@ not a row of the specification.
 The V_CE row is run at 3.6 V and 125 C on each process corner, so slow_cold and slow_hot
 share one result, as do fast_cold and fast_hot. Conversion gain spreads 2.51 dB over the
 corners, within the project's goal of 3 dB. Under ten fixed mismatch seeds at tt the gain lies
-between 8.79 and 9.36 dB and IIP3 between +10.1 and +12.6 dBm. IIP3 at CP-CN lies between
-+12.4 and +17.9 dBm at nine seeds; at the third the core's IM3 lines stood only 5.7 dB over
-the record's floor, under the 10 dB that the measure needs, so no core figure was printed for
-it (its IF figures, 8.98 dB and +12.4 dBm, were printed; doc/failures, Simulation set-up
-failures, A mismatch seed too linear to read at the quad collectors). The off current is the
-mean over the 0.5 us before EN rises.
+between 8.50 and 9.41 dB, IIP3 between +10.4 and +13.0 dBm, and IIP3 at CP-CN between +11.5
+and +17.4 dBm. A seed whose core IM3 lines stand less than 10 dB over the record's floor gets
+no core figure (doc/failures, Simulation set-up failures, A mismatch seed too linear to read
+at the quad collectors); none of the ten did in this run.
 
 The stretch row of +9 dBm IIP3 at the IF pins is met at every corner, lowest +9.14 dBm at
 slow_cold. The followers run at 1.4 mA for it, since their own IM3 sets the IF pins'
@@ -261,7 +281,7 @@ the five corners. The pad costs 0.2 dB at slow_hot, the worst corner, and 7.5 dB
 match at tt, so the row keeps 3.2 dB of margin with the pad.
 
 The LO feedthrough at the IF pins lies between -73.0 dBV (slow_hot) and -88.2 dBV (fast_cold)
-with nominal devices. Under the ten mismatch seeds at tt it rises to -49.3 to -69.2 dBV: the
+with nominal devices. Under the ten mismatch seeds at tt it rises to -50.0 to -70.0 dBV: the
 devices' mismatch, not the layout, sets it. In the quad's layout each collector couples
 within 0.1 % equally to LOBP and LOBN (``make wiring`` on the extracted quad, 2026-12-25).
 
@@ -275,6 +295,20 @@ quad's own switching noise: a review run of the noise bench at 15 DC LO states, 
 the LO waveform at the quad bases, added 0.12 dB at tt and 0.17 dB at slow_hot to it, on the
 core before its redraw. That run is not a bench of the project and was not repeated, and its
 record does not say whether the core was extracted or simulated from its schematic.
+
+Off state
+---------
+
+The off-state rows of the table above are read 200 us after EN steps from 1.2 V to 0 V with
+the mixer settled on (the powerdown bench, EN through 1 kohm, the LO pins AC-coupled from 50 ohm at 0 V, no RF,
+the IF load in place). The same run reads the supply current 5 us after the step at 0.56 to
+1.28 uA. The V_CE row of the off state takes only HBTs with V_BE over 0.3 V, at 3.6 V and
+125 C on each process corner. The row before EN first rises is the start-up bench's mean over
+the 0.5 us before the EN step, about 2 us after VCC comes up with EN low. Held off for 20 ms from a
+10 us supply ramp at fast_hot, the mixer draws 0.29 uA throughout (0.31 uA at most after the
+first 100 us) with IBRF at 6 uV (``make held-off``, sweeps/off_state/held_off.sp, every block
+extracted, 2026-12-25). The off currents include the 0.1 nS from every node to ground that
+the benches' rshunt option adds.
 
 Schematic against drawn core
 ----------------------------
@@ -340,11 +374,11 @@ LVS included.
      -
    * - bias, start-up settling (us)
      - 5 or less
-     - 1.09
-     - 1.43
+     - 1.10
+     - 1.44
      -
      -
-     - 0.79
+     - 0.80
    * - if_out, IF output impedance peaking (dB)
      - 1 or less
      - 0
@@ -760,7 +794,7 @@ Design figures
 --------------
 
 Transistors, every block extracted, from the project's own printed figures of the same sign-off run
-(``signoff run signoff/klomixcore.toml``, the CI run of 2026-12-25): iz_ua and lob_hold_v of the s11 bench,
+(``signoff run signoff/klomixcore.toml``, the CI run of 2026-12-26): iz_ua and lob_hold_v of the s11 bench,
 vce_peak_v, follower_min_ma, quad_iop_min_ma, quad_ion_min_ma and vce_peak_q4_v of the
 twotone bench, the same emitter currents, vce_peak_q4_v, quad_vce_min_v and rf_vce_min_v of
 the p1db bench, nf_900mhz_db of the noise bench and vce_max_cold_v of the op bench.
@@ -867,7 +901,9 @@ and the reference share one centroid in one row with tied dummies at its ends, a
 resistor pair is drawn interdigitated in equal segments. The bias cell's mirror row now has
 an IBRF unit between its two reference units, so that IBRF, IBLO and IBIF all share the
 reference's centroid (IBRF was 4.41 um off it), and its eight PTAT segments have a tied dummy
-segment at each end. Every block passes layout/latchup.py, which counts a tie only when its
+segment at each end. The switch that holds IBRF at ground with EN low sits in its NMOS row,
+and the inverter that drives it at the end of its PMOS strip, on a Metal3 track of their own.
+Every block passes layout/latchup.py, which counts a tie only when its
 Metal1 reaches the GND net.
 
 Each block drawn alone (``make pictures``, layout/render.py, from build/gds of ``make
@@ -906,7 +942,7 @@ Area
 ----
 
 Every block is drawn. The drawn column is each block's area from LVS (``CELL.area_um2`` of
-``signoff run signoff/BLOCK.toml``, the CI run of 2026-12-25). The devices column is the sum of
+``signoff run signoff/BLOCK.toml``, the CI run of 2026-12-26). The devices column is the sum of
 each block's device footprints (``make area``, layout/estimate.py, which adds the kit's heads
 and enclosures to each device and no wiring or spacing), so the ratio of the two shows what
 wiring, spacing, dummies and ties added.
@@ -916,10 +952,10 @@ block        devices (um2)  drawn (um2)   outline (um)
 ============ ============== ============= ===============
 rf_stage     30437          55435         384 x 144
 quad         762            1200          36 x 34
-bias         2123           6416          130 x 50
+bias         2131           6640          132 x 50
 if_out       3953           13546         163 x 83
 lo_buffer    2279           7568          81 x 94
-total        39554          84164
+total        39562          84388
 ============ ============== ============= ===============
 
 The RF stage's six decoupling capacitors (40 pF) hold 26,600 um2 of MIM in it; its two rows

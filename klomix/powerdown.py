@@ -6,7 +6,7 @@ import numpy as np
 from .cli import print_figures, run
 from .record import _NAME, NUMBER, ExtractionError, read_record
 from .settle import _read_rows
-from .vce import DECK_FILE, LIVE_IZ_UA, find_hbts
+from .vce import DECK_FILE, LIVE_IZ_UA, _voltage, find_hbts
 
 ON_FILE = "powerdown_on.txt"
 RUN_FILE = "powerdown_run.txt"
@@ -45,23 +45,14 @@ def read_last_state(path):
     return state
 
 
-def _node(state, node, source):
-    if node in ("0", "gnd"):
-        return 0.0
-    try:
-        return state[node]
-    except KeyError:
-        raise ExtractionError(f"{source}: no voltage for node {node}") from None
-
-
 def conducting_hbts(hbts, state, source="node record"):
     """(V_BE, V_CE, path) of every HBT whose V_BE exceeds the conduction threshold."""
     found = []
     for hbt in hbts:
-        emitter = _node(state, hbt.emitter, source)
-        vbe = _node(state, hbt.base, source) - emitter
+        emitter = _voltage(state, hbt.emitter, source)
+        vbe = _voltage(state, hbt.base, source) - emitter
         if vbe > CONDUCTING_VBE:
-            found.append((vbe, _node(state, hbt.collector, source) - emitter, hbt.path))
+            found.append((vbe, _voltage(state, hbt.collector, source) - emitter, hbt.path))
     return found
 
 
@@ -105,7 +96,7 @@ def measure(live, record, fall, end, hbts, state):
     else:
         # no HBT conducts, so none can conduct at a high V_CE
         figures["vce_on_max_v"] = 0.0
-        highest = max(_node(state, hbt.base, "node record") - _node(state, hbt.emitter, "node record")
+        highest = max(_voltage(state, hbt.base, "node record") - _voltage(state, hbt.emitter, "node record")
                       for hbt in hbts)
         notes.append(f"no HBT has V_BE over {CONDUCTING_VBE} V (highest {highest:.3f} V), "
                      f"so vce_on_max_v is 0")

@@ -25,13 +25,13 @@ VCC_RAIL = (-2.4, -1.0)
 DRAIN_PAD = (-0.6, -0.3)
 
 # bundle of horizontal Metal3 tracks under the mirror row, top to bottom
-TRACKS = ("IBRF", "IBLO", "IBIF", "sense", "cascode", "EN", "disable", "enable", "kick", "mirror")
+TRACKS = ("IBRF", "IBLO", "IBIF", "sense", "cascode", "EN", "disable", "enable", "kick", "mirror", "hold")
 TRACK_TOP = -1.0
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.4
 
 # enable and start-up pmos strip, in the same NWell below the bundle
-STRIP_Y = -10.35
+STRIP_Y = -11.15
 STRIP_RAIL = (STRIP_Y - 2.4, STRIP_Y - 1.0)
 NWELL_BOTTOM = STRIP_Y - 2.7
 NWELL_TOP = 5.2
@@ -218,7 +218,8 @@ def draw(kit):
     rect(cell, METAL1, first_gate, GATE_LINE[0], last_gate, GATE_LINE[1])
 
     # supply rails, their link and the well taps
-    rail_end = row_end + 3.0
+    # the strip row's last device, the IBRF hold inverter, sits past the mirror row's end
+    rail_end = row_end + 5.4
     rect(cell, METAL1, VCC_LINK[0], VCC_RAIL[0], row_end, VCC_RAIL[1])
     rect(cell, METAL1, VCC_LINK[0], STRIP_RAIL[0], rail_end, STRIP_RAIL[1])
     rect(cell, METAL1, VCC_LINK[0], STRIP_RAIL[0], VCC_LINK[1], VCC_RAIL[1])
@@ -232,7 +233,8 @@ def draw(kit):
     invert_p = Mos(cell, small_pmos, 63.2, STRIP_Y, 1, 1)
     off_mirror = Mos(cell, small_pmos, 65.5, STRIP_Y, 1, 1)
     kick_pullup = Mos(cell, long_pmos, 67.8, STRIP_Y, 0.5, 60)
-    rect(cell, PSD, level_p.x - 0.18, STRIP_Y - 0.4, kick_pullup.x + kick_pullup.width + 0.18, STRIP_Y + 1.4)
+    hold_p = Mos(cell, small_pmos, 129.1, STRIP_Y, 1, 1)
+    rect(cell, PSD, level_p.x - 0.18, STRIP_Y - 0.4, hold_p.x + hold_p.width + 0.18, STRIP_Y + 1.4)
     level_p.strip_to("left", STRIP_RAIL[1])
     bundle.rise("disable", level_p.strip_pad("right"))
     bundle.rise("EN", level_p.gate_pad(centre=level_p.strip("right") - 0.69))
@@ -245,8 +247,13 @@ def draw(kit):
     kick_pullup.strip_to("right", STRIP_RAIL[1])
     bundle.rise("kick", kick_pullup.strip_pad("left"))
     bundle.rise("disable", kick_pullup.gate_pad(centre=kick_pullup.strip("left") + 0.70))
+    hold_p.strip_to("left", STRIP_RAIL[1])
+    bundle.rise("hold", hold_p.strip_pad("right"))
+    bundle.rise("enable", hold_p.gate_pad())
 
     # nmos row over the resistor, sources on the substrate rail
+    hold_n = Mos(cell, nmos_w1_l1, 58.0, NMOS_Y, 1, 1)
+    off_ibrf = Mos(cell, nmos_w1_l1, 70.8, NMOS_Y, 1, 1)
     level_n = Mos(cell, nmos_w1_l2, 74.0, NMOS_Y, 1, 2)
     invert_n = Mos(cell, nmos_w1_l1, 78.5, NMOS_Y, 1, 1)
     off_cascode = Mos(cell, nmos_w1_l1, 81.7, NMOS_Y, 1, 1)
@@ -255,6 +262,8 @@ def draw(kit):
     sense_sink = Mos(cell, nmos_w2_l2, 92.3, NMOS_Y, 2, 2)
     kick = Mos(cell, nmos_w0p5_l2, 96.5, NMOS_Y, 0.5, 2)
     for device, drain, gate in (
+        (hold_n, "hold", "enable"),
+        (off_ibrf, "IBRF", "hold"),
         (level_n, "disable", "EN"),
         (invert_n, "enable", "disable"),
         (off_cascode, "cascode", "disable"),

@@ -93,6 +93,13 @@ xmoff_kick kick disable GND GND sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p 
 * the base line is held low when off because the operating point failed to converge
 * with it floating (ss, 125 C)
 xmoff_base base disable GND GND sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* IBRF is held low when off, because leakage into its 30 pF otherwise turns q1 and q4 on,
+* and at 125 C their collector-base avalanche then holds them on. The switch has its own
+* inverter from enable: gated from the weakly pulled disable line instead, the operating
+* point at ff, 3.6 V and 125 C failed to converge in two held lo states.
+xmhold_n hold enable GND GND sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmhold_p hold enable VCC VCC sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmoff_ibrf IBRF hold GND GND sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * start-up
 * one 5 uA unit senses the cell. Its copy in xmsense_sink outpulls the 0.3 to 1.2 uA

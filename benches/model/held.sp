@@ -27,7 +27,7 @@ btemp kelvin 0 v=temper+273.15
 
 * rshunt: the drawn rf_stage's tied dummy HBTs, every terminal on GND, left the operating
 * point singular at fast_hot and 125 C
-.options rshunt=1e10
+.options rshunt=1e10 pivrel=1e-2
 .control
 set num_threads=1
 set wr_singlescale

@@ -32,7 +32,7 @@ the quad. The design holds its figures from -40 to 125 C and 2.7 to 3.6 V.
 ## Results
 
 Transistor figures from `signoff run signoff/klomixcore.toml` (the clean-clone CI run of
-2026-12-25), five corners,
+2026-12-26), five corners,
 nominal devices except the mismatch rows. All five blocks are simulated from their extracted
 layouts (capacitance only); the routes between them keep estimated loads in
 spice/klomixcore.spice until the top cell is drawn. Model figures come from the Verilog-A model
@@ -45,18 +45,19 @@ and `make model`). Worst and best over the corners.
 | conversion gain, two tones | 3 to 10 dB, spread 3 dB or less | 7.35 to 9.86 dB | spread 2.51 dB | | met |
 | conversion gain, one tone at -30 dBm | 3 to 10 dB | 7.35 dB (slow_hot) | 9.86 dB (fast_cold) | 7.23 to 9.73 dB | met |
 | IIP3, two tones of -25 dBm | +5 dBm or more (stretch +9) | +9.14 dBm (slow_cold) | +15.3 dBm | +7.5 to +12.5 dBm | met, stretch met |
-| IIP3, ten mismatch seeds at tt | +5 dBm or more | +10.1 dBm | +12.6 dBm | | met |
+| IIP3, ten mismatch seeds at tt | +5 dBm or more | +10.4 dBm | +13.0 dBm | | met |
 | input P1dB | -6 dBm or more | -0.5 dBm (slow_cold) | +1.8 dBm | -2.2 to +2.7 dBm | met |
 | amplifier-mode NF, estimate | 9 dB or less (stretch 7.5) | 10.46 dB (slow_hot) | 8.42 dB | equal by construction | **missed** at tt (9.17), slow_hot, fast_hot (10.12) |
 | highest HBT V_CE, 3.6 V, 125 C | 1.5 V or less | 1.372 V | 1.359 V | | met |
 | supply current, tt, 3.0 V, 27 C | 6 mA or less | 5.57 mA | | | met |
-| start-up settling | 5 us or less | 1.43 us | 0.80 us | | met |
+| start-up settling | 5 us or less | 1.44 us | 0.81 us | | met |
 | IF output impedance peaking | 1 dB or less | 0 dB | 0 dB | | met |
 | IF common-mode impedance peaking, 1 pF a pin (figure) | | 0.02 dB (fast_cold) | 0 dB | | |
 | model against transistors, one-tone gain | 0.5 dB or less | | | 0.15 dB (slow_cold) to 0.10 dB | met |
 | model against transistors, gain into 500 ohm and 2 pF (figure) | | | | -0.21 to -0.16 dB | |
 | model's P1dB less the transistors' (figure) | | | | -1.8 to +1.4 dB | |
-| off current, EN low (own row) | 10 uA or less | 2.68 uA | 0.17 uA | | met |
+| off current 200 us after EN falls from the on state, five corners and 3.6 V, 125 C (own rows) | 10 uA or less | 0.30 uA (fast_hot) | 0.17 uA | | met |
+| highest V_CE of a conducting HBT after that power-down, 3.6 V, 125 C (own row) | 1.5 V or less | 0.344 V | 0.335 V | | met |
 | lowest quad V_CE at -6 dBm (own row) | 0.3 V or more | 0.45 V | 0.64 V | | met |
 | highest V_BC of Q1 and Q4, two tones (own row) | 0.45 V or less | +0.34 V (slow_cold) | -0.50 V | | met |
 | IIP3 at the IF pins with 1 pF (own row) | +5 dBm or more | +10.3 dBm (slow_cold) | +16.2 dBm | | met |
@@ -89,10 +90,10 @@ schematics (`signoff run signoff/BLOCK.toml`, the same CI run):
 |---|---|---|---|---|---|
 | rf_stage | S11, at most -10 dB | -34.2 dB | -13.5 dB (slow_hot) | -15.1 dB (fast_cold) | 55435 um2 (384 x 144 um) |
 | quad | conversion gain, 3 to 10 dB | 9.11 dB | 7.40 dB (slow_hot) | 9.87 dB (fast_cold) | 1200 um2 (36 x 34 um) |
-| bias | start-up, at most 5 us | 1.09 us | 1.43 us (slow_cold) | 0.79 us (fast_hot) | 6416 um2 (130 x 50 um) |
+| bias | start-up, at most 5 us | 1.10 us | 1.44 us (slow_cold) | 0.80 us (fast_hot) | 6640 um2 (132 x 50 um) |
 | if_out | IF output impedance peaking, at most 1 dB | 0 dB | 0 dB (slow_hot) | 0 dB (fast_cold) | 13546 um2 (163 x 83 um) |
 | lo_buffer | conversion gain, 3 to 10 dB | 9.12 dB | 7.43 dB (slow_hot) | 9.88 dB (fast_cold) | 7568 um2 (81 x 94 um) |
-| all five | | | | | 84164 um2, before the routes between them and the pads |
+| all five | | | | | 84388 um2, before the routes between them and the pads |
 
 rf_stage lies in two rows around a channel that holds the quad, so that the quad's emitter
 nodes IOP and ION stay short: `make wiring` prints their wiring from the extracted cells,
@@ -141,7 +142,8 @@ Other targets:
 | `make pictures` | renders doc/layout_*.png from that GDS and a close-up of an rf_stage unit group (layout/render.py) |
 | `make wiring` | extracts rf_stage and quad with `signoff extract` and prints the quad's emitter-node wiring against the layout's budget (layout/wiring.py; also in `make test`) |
 | `make corners` | the specification rows over corners and mismatch |
-| `make crossings` | each block's shortest bench at the range crossings, and S11 under mismatch (recorded in doc/crossings.rst) |
+| `make crossings` | each block's shortest bench at the range crossings, S11 under mismatch, and the off current after a power-down (recorded in doc/crossings.rst) |
+| `make held-off` | the mixer held off for 20 ms after a supply ramp at fast_hot (recorded in the datasheet, Off state) |
 | `make tables` | npn13G2 g_m, f_T and V_BE against current density (tables/) |
 | `make sweep-levers` | the noise levers R_Z = R_P and K swept on the drawn core at the five corners, recorded in doc/nf_levers.rst (not run in CI, about 55 minutes on 8 cores) |
 | `make nf-floor` | the hand model of the noise figure against R_Z = R_P at slow_hot, tabled in doc/failures/noise-figure.rst |
@@ -155,11 +157,13 @@ Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of
 stands in signoff/pending with its reason.
 
 There are six configurations. signoff/klomixcore.toml (kind models) holds every locked row
-of the whole mixer with every block extracted, the model bench, the own rows (off current, the
-quad's headroom, Q1's V_BC, the intercept with 1 pF and 4 pF loads, a short conversion-gain
-check at tt, and the collectors' intercept as a target), and three planted circuit faults:
-the quad's cross-coupling straightened, the bias cell's start-up kick left open, and the IF
-filter capacitor a decade too large. signoff/rf_stage.toml, quad.toml and bias.toml (kind
+of the whole mixer with every block extracted, the model bench, the own rows (the off current
+before EN first rises and after a power-down from the on state, the V_CE of any conducting
+HBT after that power-down, the quad's headroom, Q1's V_BC, the intercept with 1 pF and 4 pF
+loads, a short conversion-gain check at tt, and the collectors' intercept as a target), and
+four planted circuit faults: the quad's cross-coupling straightened, the bias cell's start-up
+kick left open, its IBRF off switch put on the IBIF line, and the IF filter capacitor a
+decade too large. signoff/rf_stage.toml, quad.toml and bias.toml (kind
 analog) each judge one drawn block: zero DRC errors in the kit's deck, an LVS match, and one
 row on the extracted netlist. quad.toml also plants a layout fault (qm3 and qm4 collectors
 exchanged in the layout script), which its LVS must catch. signoff/if_out.toml and
@@ -194,7 +198,7 @@ above are that run's figures.
 | spice/ | one hand-written subcircuit a file: rf_stage, quad, if_out, bias, lo_buffer, and the top klomixcore |
 | model/ | the Verilog-A model, klomixcore.va |
 | benches/ | ngspice testbenches, one per figure group; benches/model holds the model bench's decks |
-| klomix/ | the measurement code the benches call after ngspice (two-tone and single-tone spectra, V_CE, start-up settling and off current, noise by block) and the model bench (model.py) |
+| klomix/ | the measurement code the benches call after ngspice (two-tone and single-tone spectra, V_CE, start-up settling and off current, the off state after a power-down, noise by block) and the model bench (model.py) |
 | layout/ | the blocks' layout script (core.py, kit.py and one file a block), the latch-up check, the wiring report, the picture renderer and the area estimate |
 | tests/ | unit tests of klomix and of the latch-up check; tests/cases holds inputs written by the project, tests/faults the planted faults |
 | tables/ | npn13G2 current-density tables and their generator |
