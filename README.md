@@ -183,13 +183,14 @@ in CI, and LU.b stays open in signoff/pending as a 'tool:' row.
 
 CI (`.ci/run`) installs requirements.txt and runs `make test`, which prints the open items of
 signoff/pending before the sign-off runs. On a clean clone with an empty HOME, with the
-locked limits beside it, it took 21 min 38 s of wall time on 8 cores (2026-12-25, against an
-aim of 30 minutes). .ci/run exited 0: 239 unit tests passed with the one listed miss, all
-five blocks passed the latch-up check and `make wiring` held its budgets, rf_stage, quad,
-bias, if_out and lo_buffer each gave SIGNOFF PASS, and klomixcore SIGNOFF OPEN with only nf
-open, every block extracted. model_gain was met at every corner (0.10 to 0.15 dB), the own
-rows were met, all four planted faults were caught, and the lock compared equal. The tables
-above are that run's figures.
+locked limits beside it, it took 31 min 16 s of wall time on 8 cores (2026-12-26), over the
+aim of 30 minutes: signoff's run of klomixcore alone took 28 minutes, in which the model
+bench ran 12 to 16 minutes a corner beside the ten mismatch records. .ci/run exited 0: 257
+unit tests passed with the one listed miss, all five blocks passed the latch-up check and
+`make wiring` held its budgets, rf_stage, quad, bias, if_out and lo_buffer each gave SIGNOFF
+PASS, and klomixcore SIGNOFF OPEN with only nf open, every block extracted. model_gain was
+met at every corner (0.10 to 0.15 dB), the own rows were met, all five planted faults were
+caught, and the lock compared equal. The tables above are that run's figures.
 
 ## Layout of the project
 
