@@ -64,7 +64,7 @@ The power-down bench (benches/powerdown.sp) settles the mixer on, steps EN from 
 temperature and again at 3.6 V and 125 C on its models. V_CE is the highest of any HBT with
 V_BE over 0.3 V at 3.6 V and 125 C. Every block is simulated from its extracted layout
 (``signoff sim sweeps/crossings.toml powerdown --corner`` with the six crossings,
-``--samples 0``, 2026-12-25, also in ``make crossings``).
+``--samples 0``, 2026-12-26, also in ``make crossings``).
 
 ================= =========== =========== =======
 corner            I_DD off    I_DD off    V_CE

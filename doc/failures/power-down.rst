@@ -49,8 +49,8 @@ inverter's NMOS in its NMOS row, the inverter's PMOS at the end of its PMOS stri
 Metal3 track more between them, and ``signoff run signoff/bias.toml`` passed on it (DRC, LVS
 and the start-up row: 1.10, 1.44 and 0.80 us at tt, slow_cold and fast_hot).
 
-The same bench after the fix, 200 us after EN fell (``signoff run signoff/klomixcore.toml``,
-2026-12-25, every block extracted):
+The same bench after the fix, 200 us after EN fell (``signoff run signoff/klomixcore.toml``
+in the clean-clone CI run of 2026-12-26, every block extracted):
 
 =========================== ============= ================ ===============================
 condition                   supply (uA)   IBRF (V)         highest V_CE, V_BE over 0.3 V
