@@ -28,7 +28,8 @@ cload ifp ifn 2p
 * rshunt: the drawn rf_stage's tied dummy HBTs, every terminal on GND, left the operating
 * point singular at fast_hot and 125 C. trtol=0.5 and the 100 ns edge on en: with the
 * default trtol and a 10 ns edge the turn-off stopped on "timestep too small" at several
-* corners, at rf stage and lo buffer HBTs.
+* corners, at rf stage and lo buffer HBTs. pivrel=1e-2: with the bias cell's IBRF hold in
+* place the turn-off at slow_cold stopped the same way without it.
 .options method=gear reltol=1e-4 trtol=0.5 rshunt=1e10 pivrel=1e-2
 
 .control

@@ -568,9 +568,9 @@ CI run of 2026-12-25, every block extracted) unless a row names another run.
      - +12.73 dBm at slow_hot (2.29 dB under the schematic), +11.29 dBm lowest (slow_cold);
        the +10 dBm target holds.
    * - 48
-     - With EN low, leakage lifts IBRF and avalanche latches Q1 and Q4 on (0.15 to 0.32 mA,
+     - With EN low, leakage lifts IBRF; avalanche latches Q1 and Q4 on (0.15 to 0.32 mA,
        3.6 V, 125 C).
      - Off current lost.
      - A switch holds IBRF low.
-     - powerdown bench, three own rows, one fault.
-     - At most 0.30 uA.
+     - powerdown bench, own rows, a fault.
+     - 0.30 uA or less (2026-12-26 CI).

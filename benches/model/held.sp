@@ -26,7 +26,9 @@ cload ifp ifn 2p
 btemp kelvin 0 v=temper+273.15
 
 * rshunt: the drawn rf_stage's tied dummy HBTs, every terminal on GND, left the operating
-* point singular at fast_hot and 125 C
+* point singular at fast_hot and 125 C. pivrel=1e-2: with the bias cell's IBRF hold in
+* place the quad-steering operating point at fast_hot stopped on "timestep too small"
+* without it.
 .options rshunt=1e10 pivrel=1e-2
 .control
 set num_threads=1

@@ -22,8 +22,8 @@ fast_cold
 
 The held current did not decay (316.2, 315.5, 315.4 and 315.3 uA at 5, 20, 50 and 200 us
 at fast_hot). The mixer also reached the state without ever being on. With EN held at 0 V
-from a 10 us supply ramp at fast_hot (``make held-off``, sweeps/off_state/held_off.sp), it
-drew 0.29 uA at 1 and 5 ms and 0.30 uA at 10 ms while IBRF crept up on leakage (0.05, 0.16
+from a 10 us supply ramp at fast_hot (``make held-off``, sweeps/off_state/held_off.sp,
+every block extracted, 2026-12-25), it drew 0.29 uA at 1 and 5 ms and 0.30 uA at 10 ms while IBRF crept up on leakage (0.05, 0.16
 and 0.35 V), and at 13.2 ms it latched into the same 315.3 uA.
 
 The start-up bench's off current had passed, because it is read over the 0.5 us before EN
@@ -62,7 +62,8 @@ tt, slow_cold, slow_hot,    0.17 to 0.23  0
 fast_cold
 =========================== ============= ================ ===============================
 
-Held off for 20 ms from the supply ramp at fast_hot (``make held-off``), the mixer drew
+Held off for 20 ms from the supply ramp at fast_hot (``make held-off``, every block
+extracted, 2026-12-25), the mixer drew
 0.29 uA throughout (0.31 uA at most after the first 100 us) with IBRF at 6 uV. The own rows
 idd_powerdown, idd_powerdown_hot and vce_powerdown keep the case in CI, and the planted fault
 ibrf_switch_astray (the switch's drain on IBIF) checks that idd_powerdown_hot catches a
@@ -90,8 +91,12 @@ own inverter.
 With the inverter drawn, two runs still stopped: the model bench's quad-steering state at
 fast_hot and the power-down bench's turn-off at slow_cold. Both decks now run with
 pivrel=1e-2, which converged in both and in seven of eight gmin and rshunt values tried on
-the former. The operating points that the two decks print did not move (6.92938 mA at
-fast_hot in the held deck, before and after).
+the former. Where both settings converged the figures did not move: 6.92938 mA for the held
+deck's first operating point at fast_hot, and the power-down off currents at the other four
+corners (0.1896, 0.1871, 0.2270 and 0.2972 uA).
+
+Every trial in this section was a hand run of a deck that ``signoff sim`` had written
+(every block extracted, 2026-12-25), with one option or one netlist line changed at a time.
 
 The power-down bench steps EN in 100 ns and runs with trtol=0.5. With the default trtol and
 a 10 ns edge, ngspice stopped on "timestep too small" at several corners as the RF stage and
