@@ -55,12 +55,14 @@ typical: setup layout
 corners: setup layout
 	$(SIGNOFF) run $(CONFIG) --only spec
 
-# each block's shortest bench at the range crossings, s11 under mismatch, and the off current
-# after a power-down (recorded)
+# each block's shortest bench at the range crossings, s11 under mismatch, the off current
+# after a power-down, and the two-tone bench under mismatch at fast_cold and slow_cold (recorded)
 crossings: setup layout
 	$(SIGNOFF) sim sweeps/crossings.toml s11 conversion stability startup op --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
 	$(SIGNOFF) sim sweeps/crossings.toml s11 --corner tt --samples 10 -j 8 --out build/crossings_mismatch
 	$(SIGNOFF) sim sweeps/crossings.toml powerdown --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings_powerdown
+	$(SIGNOFF) sim $(CONFIG) twotone --corner fast_cold,slow_cold --samples 10 -j 8 --out build/thin_seeds
+	$(SIGNOFF) sim $(CONFIG) twotone --corner fast_cold --at cload=4p --samples 10 -j 8 --out build/thin_seeds_4p
 
 # the runs behind doc/linearity.rst, repeated on the mixer as it stands (not run in ci)
 LINEARITY := $(SIGNOFF) sim sweeps/linearity.toml

@@ -117,3 +117,42 @@ seed   I_Z     R_in     S11
 
 Nominal: I_Z 634.7 uA, R_in 51.2 ohm, S11 -36.3 dB. Over the ten seeds I_Z spreads by
 6.3 % (one sigma), and R_in rises where I_Z falls. The worst seed still has S11 of -28.6 dB.
+
+Thin corners under mismatch
+---------------------------
+
+The sign-off's mismatch rows run at tt only. The corners where a nominal figure lies close to
+its limit were run under the same ten fixed seeds: fast_cold for the 10 dB gain ceiling
+(9.86 dB nominal) and the 4 pF intercept (+5.81 dBm), and slow_cold for the +9 dBm stretch
+intercept (+9.14 dBm), the +10 dBm target at CP-CN (+11.29 dBm) and Q1's V_BC (0.34 V against
+0.45 V). Every block is simulated from its extracted layout (``signoff sim
+signoff/klomixcore.toml twotone --corner fast_cold,slow_cold --samples 10`` and ``twotone
+--corner fast_cold --at cload=4p --samples 10``, 2026-12-26, also in ``make crossings``).
+
+====== ========= ========= ========= ========= ========= ========= =========
+seed   fast_cold                     slow_cold
+------ ----------------------------- ---------------------------------------
+\      gain      IIP3      IIP3 4 pF gain      IIP3      CP-CN     V_BC
+       (dB)      (dBm)     (dBm)     (dB)      (dBm)     (dBm)     (V)
+====== ========= ========= ========= ========= ========= ========= =========
+1      9.54      +10.19    +5.45     8.63      +9.93     +12.52    0.290
+2      9.63      +10.57    +5.95     8.74      +10.24    +11.65    0.324
+3      9.55      +10.99    +6.48     8.65      +11.35    +15.85    0.312
+4      10.17     +10.72    +6.90     9.32      +9.05     +10.44    0.426
+5      9.70      +9.86     +5.35     8.80      +8.80     +10.66    0.306
+6      9.80      +9.90     +5.44     8.92      +9.02     +11.24    0.342
+7      10.16     +9.96     +6.00     9.30      +8.38     +9.84     0.370
+8      9.29      +9.87     +5.75     8.38      +11.06    +13.33    0.305
+9      9.82      +10.24    +5.75     8.94      +9.16     +11.66    0.349
+10     9.78      +9.43     +5.15     8.89      +8.10     +9.75     0.307
+====== ========= ========= ========= ========= ========= ========= =========
+
+At fast_cold two seeds exceed the specification's 10 dB gain ceiling (10.17 dB at seed 4,
+10.16 dB at seed 7), so the ceiling is not held under mismatch there. It stands open in
+signoff/pending. R_L sits at that ceiling for the noise figure (doc/failures, nf-attempt-4),
+so a lower R_L would cost noise figure, and no change was made. The 4 pF intercept holds at
+every seed, lowest +5.15 dBm (seed 10). At slow_cold the +5 dBm intercept row holds at every
+seed, but the +9 dBm stretch is missed at three seeds (lowest +8.10 dBm, seed 10) and the
++10 dBm target at CP-CN at two (+9.84 and +9.75 dBm, seeds 7 and 10); both stand in
+signoff/pending. Q1's V_BC stays under its 0.45 V limit at every seed, highest 0.426 V
+(seed 4).

@@ -46,6 +46,7 @@ and `make model`). Worst and best over the corners.
 | conversion gain, one tone at -30 dBm | 3 to 10 dB | 7.35 dB (slow_hot) | 9.86 dB (fast_cold) | 7.23 to 9.73 dB | met |
 | IIP3, two tones of -25 dBm | +5 dBm or more (stretch +9) | +9.14 dBm (slow_cold) | +15.3 dBm | +7.5 to +12.5 dBm | met, stretch met |
 | IIP3, ten mismatch seeds at tt | +5 dBm or more | +10.4 dBm | +13.0 dBm | | met |
+| conversion gain, ten mismatch seeds at fast_cold (recorded in doc/crossings.rst, not a sign-off row) | 3 to 10 dB | 10.17 dB | 9.29 dB | | **missed** at seeds 4 and 7 |
 | input P1dB | -6 dBm or more | -0.5 dBm (slow_cold) | +1.8 dBm | -2.2 to +2.7 dBm | met |
 | amplifier-mode NF, estimate | 9 dB or less (stretch 7.5) | 10.46 dB (slow_hot) | 8.42 dB | equal by construction | **missed** at tt (9.17), slow_hot, fast_hot (10.12) |
 | highest HBT V_CE, 3.6 V, 125 C | 1.5 V or less | 1.372 V | 1.359 V | | met |
@@ -142,7 +143,7 @@ Other targets:
 | `make pictures` | renders doc/layout_*.png from that GDS and a close-up of an rf_stage unit group (layout/render.py) |
 | `make wiring` | extracts rf_stage and quad with `signoff extract` and prints the quad's emitter-node wiring against the layout's budget (layout/wiring.py; also in `make test`) |
 | `make corners` | the specification rows over corners and mismatch |
-| `make crossings` | each block's shortest bench at the range crossings, S11 under mismatch, and the off current after a power-down (recorded in doc/crossings.rst) |
+| `make crossings` | each block's shortest bench at the range crossings, S11 under mismatch, the off current after a power-down, and the two-tone bench under ten seeds at fast_cold and slow_cold (recorded in doc/crossings.rst) |
 | `make held-off` | the mixer held off for 20 ms after a supply ramp at fast_hot (recorded in the datasheet, Off state) |
 | `make tables` | npn13G2 g_m, f_T and V_BE against current density (tables/) |
 | `make sweep-levers` | the noise levers R_Z = R_P and K swept on the drawn core at the five corners, recorded in doc/nf_levers.rst (not run in CI, about 55 minutes on 8 cores) |
@@ -183,8 +184,8 @@ in CI, and LU.b stays open in signoff/pending as a 'tool:' row.
 
 CI (`.ci/run`) installs requirements.txt and runs `make test`, which prints the open items of
 signoff/pending before the sign-off runs. On a clean clone with an empty HOME, with the
-locked limits beside it, it took 31 min 16 s of wall time on 8 cores (2026-12-26), over the
-aim of 30 minutes: signoff's run of klomixcore alone took 28 minutes, in which the model
+locked limits beside it, it took 33 min 50 s of wall time on 8 cores (2026-12-26; 31 min 16 s
+in an earlier clean-clone run of the same circuit), over the aim of 30 minutes: signoff's run of klomixcore alone took 28 minutes, in which the model
 bench ran 12 to 16 minutes a corner beside the ten mismatch records. .ci/run exited 0: 257
 unit tests passed with the one listed miss, all five blocks passed the latch-up check and
 `make wiring` held its budgets, rf_stage, quad, bias, if_out and lo_buffer each gave SIGNOFF
